@@ -20,3 +20,12 @@ build/xschem/%.spice: xschem/%.sch
 
 clean:
 	rm -rf build
+
+# measurement and logic tests
+test:
+	python3 -m pytest -q -p no:cacheprovider measure/tests
+
+# the chain at typical: figures, and the spectrum plot in doc/
+chain: netlists
+	signoff sim signoff/modulator.toml chain --corner tt
+	python3 measure/plot_spectrum.py build/signoff/modulator.sim.chain/spec/chain/tt/spectrum.csv doc/spectrum_tt.png

@@ -1,0 +1,188 @@
+delay_step: step response of the four delay cells in their resonators, ph2 transfer and ph1 hold
+.include $ROOT/spice/mim_arrays.spice
+.include $ROOT/spice/delay_sum.spice
+.include $ROOT/spice/delay_unit.spice
+.include $ROOT/spice/resonator1.spice
+.include $ROOT/spice/resonator2.spice
+
+* Both resonators with the comparator on resonator2's delay_sum, so every cell drives its real load.
+* Clock 4 carries a full-scale input sample and a DAC packet into both resonators; the ring then
+* swings every cell by 0.25 to 0.75 V differential in clocks 4 to 7.
+
+vdda_src vdda 0 {vdd}
+vddd_src vddd 0 {vddd}
+vrefp_src vrefp 0 1.15
+vrefn_src vrefn 0 0.65
+vcm_src vcms 0 0.9
+rvcm vcms vcm 100
+iref_src vdda iref 20u
+
+vclk clks 0 pulse(0 {vddd} 0 200p 200p 24.8n 50n)
+rclk clks clk 50
+xclk clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb latch latchb vddd 0 clockgen
+xbias iref vbn vbnc vbp vbpc vdda 0 bias
+
+* input: +0.5 V differential during ph1 of clock 4, through 50 ohm
+vinp_src vinps 0 pwl(0 0.9 200n 0.9 200.2n 1.15 226.2n 1.15 226.4n 0.9)
+vinn_src vinns 0 pwl(0 0.9 200n 0.9 200.2n 0.65 226.2n 0.65 226.4n 0.9)
+rinp vinps vinp 50
+rinn vinns vinn 50
+
+* DAC plates: vcm, and +0.5 V differential in ph1 of clock 4 (into both resonators)
+vdp1 dp1s 0 pwl(0 0.9 201n 0.9 201.2n 1.15 226.2n 1.15 226.4n 0.9)
+vdn1 dn1s 0 pwl(0 0.9 201n 0.9 201.2n 0.65 226.2n 0.65 226.4n 0.9)
+rdp1 dp1s dp1 10
+rdn1 dn1s dn1 10
+vdp2 dp2s 0 pwl(0 0.9 201n 0.9 201.2n 1.15 226.2n 1.15 226.4n 0.9)
+vdn2 dn2s 0 pwl(0 0.9 201n 0.9 201.2n 0.65 226.2n 0.65 226.4n 0.9)
+rdp2 dp2s dp2 10
+rdn2 dn2s dn2 10
+
+xres1 vinp vinn dp1 dn1 r1p r1n vcm
++ ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vbn vbnc vbp vbpc vdda 0 vddd 0 resonator1
+xres2 r1p r1n dp2 dn2 qp qn r2p r2n vcm
++ ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vbn vbnc vbp vbpc vdda 0 resonator2
+xcmp qp qn latch latchb bit bitb vbn vdda 0 vddd 0 comparator
+cbit bit 0 50f
+
+* common-mode kick once the common mode has settled: 100 fF from each output of every cell,
+* stepped by 0.3 V at 1502 ns (ph1 of clock 30)
+vkick kick 0 pwl(0 0 1502n 0 1502.2n 0.3)
+ck1p kick xres1.sump 100f
+ck1n kick xres1.sumn 100f
+ck2p kick r1p 100f
+ck2n kick r1n 100f
+ck3p kick qp 100f
+ck3n kick qn 100f
+ck4p kick r2p 100f
+ck4n kick r2n 100f
+
+.csparam half={vddd/2}
+.save v(ph1) v(ph1e) v(ph2) v(ph2e) v(vinp) v(vinn) v(dp1) v(dn1) v(dp2) v(dn2)
+.save v(xres1.sump) v(xres1.sumn) v(r1p) v(r1n) v(qp) v(qn) v(r2p) v(r2n)
+.control
+tran 0.1n 1530n
+let cell1 = v(xres1.sump) - v(xres1.sumn)
+let cell2 = v(r1p) - v(r1n)
+let cell3 = v(qp) - v(qn)
+let cell4 = v(r2p) - v(r2n)
+let cm1 = (v(xres1.sump) + v(xres1.sumn))/2
+let cm2 = (v(r1p) + v(r1n))/2
+let cm3 = (v(qp) + v(qn))/2
+let cm4 = (v(r2p) + v(r2n))/2
+let vin = v(vinp) - v(vinn)
+let vdac1 = v(dp1) - v(dn1)
+let vdac2 = v(dp2) - v(dn2)
+
+* clocks 4 to 7: ph2 transfer, then the ph1 hold of the next clock
+let worst_dm = 0
+let worst_e2 = 0
+let worst_e1 = 0
+let n = 4
+while n < 8
+  let r2 = n + 1
+  let r1n = n + 2
+  unlet t2s t2e t1s t1e t0e
+  meas tran t2s when v(ph2)=$&half rise=$&r2
+  meas tran t2e when v(ph2e)=$&half fall=$&r1n
+  meas tran t1s when v(ph1)=$&half rise=$&r1n
+  meas tran t1e when v(ph1e)=$&half fall=$&r1n
+  meas tran t0e when v(ph1e)=$&half fall=$&r2
+  let tb0 = t0e - 0.05e-9
+  let tb2 = t2e - 0.05e-9
+  let tb1 = t1e - 0.05e-9
+
+  * inputs held at the end of the sampling phase
+  unlet a1 a2 a3 a4 ain ad1 ad2
+  meas tran a1 find cell1 at=$&tb0
+  meas tran a2 find cell2 at=$&tb0
+  meas tran a3 find cell3 at=$&tb0
+  meas tran a4 find cell4 at=$&tb0
+  meas tran ain find vin at=$&tb0
+  meas tran ad1 find vdac1 at=$&tb0
+  meas tran ad2 find vdac2 at=$&tb0
+  let ideal = vector(4)
+  let ideal[0] = -a2 + 0.375*ain + 0.375*ad1
+  let ideal[1] = a1
+  let ideal[2] = -a4 + a2/3 + 0.25*ad2
+  let ideal[3] = a3
+  let start = vector(4)
+  let start[0] = a1
+  let start[1] = a2
+  let start[2] = a3
+  let start[3] = a4
+
+  let c = 1
+  while c < 5
+    let ci = c - 1
+    unlet e2 e1 hi2 lo2 hi1 lo1
+    meas tran e2 find cell$&c at=$&tb2
+    meas tran e1 find cell$&c at=$&tb1
+    meas tran hi2 max cell$&c from=$&t2s to=$&tb2
+    meas tran lo2 min cell$&c from=$&t2s to=$&tb2
+    meas tran hi1 max cell$&c from=$&t1s to=$&tb1
+    meas tran lo1 min cell$&c from=$&t1s to=$&tb1
+    let step = ideal[ci] - start[ci]
+    if abs(step) gt 0.05
+      if step gt 0
+        let over2 = (hi2 - e2)/step
+      else
+        let over2 = (e2 - lo2)/(-step)
+      end
+      let over1 = (hi1 - lo1 + abs(hi1 + lo1 - 2*e1))/(2*abs(step))
+      let err2 = abs(e2 - ideal[ci])/abs(step)
+      let err1 = abs(e1 - e2)/abs(step)
+      if over2 gt worst_dm
+        let worst_dm = over2
+      end
+      if err2 gt worst_e2
+        let worst_e2 = err2
+      end
+      if err1 gt worst_e1
+        let worst_e1 = err1
+      end
+      let o2 = 100*over2
+      let o1 = 100*over1
+      let s2 = 100*err2
+      let s1 = 100*err1
+      echo "cell $&c clock $&n: step $&step V, ph2 overshoot $&o2 %, ph2 error $&s2 %, ph1 excursion $&o1 %, ph1 error $&s1 %"
+    end
+    let c = c + 1
+  end
+  let n = n + 1
+end
+
+* common-mode kick in ph1 of clock 30 and its recovery within that phase
+let worst_cm = 0
+let c = 1
+while c < 5
+  unlet pk tr fin
+  meas tran pk max cm$&c from=1502n to=1523n
+  meas tran fin find cm$&c at=1523n
+  meas tran tr min cm$&c from=1504n to=1523n
+  let kick = pk - fin
+  let under = fin - tr
+  let cmo = 0
+  if kick gt 0.005
+    let cmo = (under + abs(under))/(2*kick)
+  end
+  if cmo gt worst_cm
+    let worst_cm = cmo
+  end
+  let cmk = 1000*kick
+  let cmf = 1000*(fin - 0.9)
+  let cmp = 100*cmo
+  echo "cell $&c common mode: kick $&cmk mV, overshoot $&cmp %, offset from vcm $&cmf mV"
+  let c = c + 1
+end
+
+let dm_overshoot_pct = 100*worst_dm
+let cm_overshoot_pct = 100*worst_cm
+let settle_err_ph2_pct = 100*worst_e2
+let settle_err_ph1_pct = 100*worst_e1
+echo "dm_overshoot_pct = $&dm_overshoot_pct"
+echo "cm_overshoot_pct = $&cm_overshoot_pct"
+echo "settle_err_ph2_pct = $&settle_err_ph2_pct"
+echo "settle_err_ph1_pct = $&settle_err_ph1_pct"
+.endc
+.end

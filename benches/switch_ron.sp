@@ -1,0 +1,77 @@
+* switch_ron: on-resistance of every switch type at the levels it passes
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+von gon 0 {vddd}
+
+* transmission gate, held on, 10 uA drawn through it
+xtg tga tgb gon 0 vdda 0 tgate
+vtg tga 0 0.9
+itg tgb 0 10u
+
+* DAC held in ph1 with bit high: dp1 on vrefn, dn1 on vrefp
+xdac gon 0 dph1 dph1b dph2 dph2b refp refn refcm dp1 dn1 dp2 dn2 vdda 0 vddd 0 dac
+vdph1 dph1 0 {vddd}
+vdph1b dph1b 0 0
+vdph2 dph2 0 0
+vdph2b dph2b 0 {vddd}
+vrefp refp 0 1.15
+vrefn refn 0 0.65
+vrefcm refcm 0 0.9
+idp1 dp1 0 10u
+idn1 dn1 0 10u
+
+* bootstrapped input switch, clocked so that its boost capacitor is charged; about 10 uA
+* flows from out into a resistor returned 0.1 V below the input
+xsw swin swout swon swonb vddd 0 input_switch
+vswon swonsrc 0 pulse(0 {vddd} 5n 150p 150p 24.85n 50n)
+vswonb swonbsrc 0 pulse({vddd} 0 5n 150p 150p 24.85n 50n)
+rswon swonsrc swon 200
+rswonb swonbsrc swonb 200
+vsw swin 0 0.9
+vswret swret 0 0.8
+rswret swout swret 10k
+
+* With the default chgtol, ngspice can stop with a too-small timestep at a clock
+* edge after a quiet stretch. A tighter charge tolerance avoids it.
+.option chgtol=1e-16
+
+.control
+op
+let vd = v(vddd)
+let dac_vrefn_ron = (v(refn) - v(dp1)) / 10u
+let dac_vrefp_ron = (v(refp) - v(dn1)) / 10u
+echo "dac_vrefn_ron_ohm = $&dac_vrefn_ron"
+echo "dac_vrefp_ron_ohm = $&dac_vrefp_ron"
+
+* the same plate in ph2
+alter vdph1 dc=0
+alter vdph1b dc=$&vd
+alter vdph2 dc=$&vd
+alter vdph2b dc=0
+op
+let dac_vcm_ron = (v(refcm) - v(dp1)) / 10u
+echo "dac_vcm_ron_ohm = $&dac_vcm_ron"
+
+foreach level 0.65 0.9 1.15
+  alter vtg dc=$level
+  op
+  let tgate_ron = (v(tga) - v(tgb)) / 10u
+  echo "tgate_ron_ohm = $&tgate_ron"
+end
+
+* input switch near the end of its third on phase
+foreach level 0.65 0.9 1.15
+  alter vsw dc=$level
+  let ret = $level - 0.1
+  alter vswret dc=$&ret
+  tran 20p 130n
+  let drop = v(swin) - v(swout)
+  let back = v(swout) - v(swret)
+  meas tran vdrop find drop at=125n
+  meas tran vret find back at=125n
+  let input_switch_ron = vdrop / (vret / 10k)
+  echo "input_switch_ron_ohm = $&input_switch_ron"
+end
+.endc
+.end

@@ -1,0 +1,10 @@
+* resonator2: delay_sum_r2 and delay_unit_r2 in a ring
+* The comparator reads sump/sumn, the delay_sum output, which runs one clock ahead of outp/outn.
+
+.subckt resonator2 inp inn dacp dacn sump sumn outp outn vcm
++ ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vbn vbnc vbp vbpc vdda vssa
+xsum inp inn dacp dacn outn outp sump sumn vcm
++ ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vbn vbnc vbp vbpc vdda vssa delay_sum_r2
+xunit sump sumn outp outn vcm
++ ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vbn vbnc vbp vbpc vdda vssa delay_unit_r2
+.ends
