@@ -1,4 +1,4 @@
-* clockgen: non-overlap, early lead, transfer window and complement skew with 1.5 pF on every phase line
+* Clock generator into 1.5 pF phase lines
 
 xclk clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb latch latchb vddd 0 clockgen
 
@@ -88,7 +88,7 @@ let skews[7] = abs(b2er - f2e)
 let complement_skew = vecmax(skews) * 1e9
 echo "complement_skew_ns = $&complement_skew"
 
-* supply current of the generator over exactly one period
+* generator supply over one period
 meas tran iavg avg i(vddd) from=60n to=110n
 let clockgen_power = -iavg * vecmax(v(vddd)) * 1e6
 echo "clockgen_power_uw = $&clockgen_power"

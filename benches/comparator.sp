@@ -1,4 +1,4 @@
-* comparator: decision time at 1 mV, kickback into a delay-cell output, power
+* Comparator at 1 mV overdrive
 
 xcmp inp inn latch latchb bit bitb vbn vdda 0 vddd 0 comparator
 

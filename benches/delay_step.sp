@@ -6,8 +6,9 @@ delay_step: step response of the four delay cells in their resonators, ph2 trans
 .include $ROOT/spice/resonator2.spice
 
 * Both resonators with the comparator on resonator2's delay_sum, so every cell drives its real load.
-* Clock 4 carries a full-scale input sample and a DAC packet into both resonators; the ring then
-* swings every cell by 0.25 to 0.75 V differential in clocks 4 to 7.
+* The common mode takes about 1 us to settle from the operating point, so the steps wait for clock 30.
+* Clock 30 carries a full-scale input sample and a DAC packet into both resonators, and the ring then
+* swings every cell by 0.1 to 0.75 V differential in clocks 30 to 33.
 
 vdda_src vdda 0 {vdd}
 vddd_src vddd 0 {vddd}
@@ -22,19 +23,19 @@ rclk clks clk 50
 xclk clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb latch latchb vddd 0 clockgen
 xbias iref vbn vbnc vbp vbpc vdda 0 bias
 
-* input: +0.5 V differential during ph1 of clock 4, through 50 ohm
-vinp_src vinps 0 pwl(0 0.9 200n 0.9 200.2n 1.15 226.2n 1.15 226.4n 0.9)
-vinn_src vinns 0 pwl(0 0.9 200n 0.9 200.2n 0.65 226.2n 0.65 226.4n 0.9)
+* input: +0.5 V differential during ph1 of clock 30, through 50 ohm
+vinp_src vinps 0 pwl(0 0.9 1500n 0.9 1500.2n 1.15 1526.2n 1.15 1526.4n 0.9)
+vinn_src vinns 0 pwl(0 0.9 1500n 0.9 1500.2n 0.65 1526.2n 0.65 1526.4n 0.9)
 rinp vinps vinp 50
 rinn vinns vinn 50
 
-* DAC plates: vcm, and +0.5 V differential in ph1 of clock 4 (into both resonators)
-vdp1 dp1s 0 pwl(0 0.9 201n 0.9 201.2n 1.15 226.2n 1.15 226.4n 0.9)
-vdn1 dn1s 0 pwl(0 0.9 201n 0.9 201.2n 0.65 226.2n 0.65 226.4n 0.9)
+* DAC plates: vcm, and +0.5 V differential in ph1 of clock 30 (into both resonators)
+vdp1 dp1s 0 pwl(0 0.9 1501n 0.9 1501.2n 1.15 1526.2n 1.15 1526.4n 0.9)
+vdn1 dn1s 0 pwl(0 0.9 1501n 0.9 1501.2n 0.65 1526.2n 0.65 1526.4n 0.9)
 rdp1 dp1s dp1 10
 rdn1 dn1s dn1 10
-vdp2 dp2s 0 pwl(0 0.9 201n 0.9 201.2n 1.15 226.2n 1.15 226.4n 0.9)
-vdn2 dn2s 0 pwl(0 0.9 201n 0.9 201.2n 0.65 226.2n 0.65 226.4n 0.9)
+vdp2 dp2s 0 pwl(0 0.9 1501n 0.9 1501.2n 1.15 1526.2n 1.15 1526.4n 0.9)
+vdn2 dn2s 0 pwl(0 0.9 1501n 0.9 1501.2n 0.65 1526.2n 0.65 1526.4n 0.9)
 rdp2 dp2s dp2 10
 rdn2 dn2s dn2 10
 
@@ -46,8 +47,8 @@ xcmp qp qn latch latchb bit bitb vbn vdda 0 vddd 0 comparator
 cbit bit 0 50f
 
 * common-mode kick once the common mode has settled: 100 fF from each output of every cell,
-* stepped by 0.3 V at 1502 ns (ph1 of clock 30)
-vkick kick 0 pwl(0 0 1502n 0 1502.2n 0.3)
+* stepped by 0.3 V at 1802 ns (ph1 of clock 36)
+vkick kick 0 pwl(0 0 1802n 0 1802.2n 0.3)
 ck1p kick xres1.sump 100f
 ck1n kick xres1.sumn 100f
 ck2p kick r1p 100f
@@ -61,7 +62,7 @@ ck4n kick r2n 100f
 .save v(ph1) v(ph1e) v(ph2) v(ph2e) v(vinp) v(vinn) v(dp1) v(dn1) v(dp2) v(dn2)
 .save v(xres1.sump) v(xres1.sumn) v(r1p) v(r1n) v(qp) v(qn) v(r2p) v(r2n)
 .control
-tran 0.1n 1530n
+tran 0.1n 1830n
 let cell1 = v(xres1.sump) - v(xres1.sumn)
 let cell2 = v(r1p) - v(r1n)
 let cell3 = v(qp) - v(qn)
@@ -74,12 +75,12 @@ let vin = v(vinp) - v(vinn)
 let vdac1 = v(dp1) - v(dn1)
 let vdac2 = v(dp2) - v(dn2)
 
-* clocks 4 to 7: ph2 transfer, then the ph1 hold of the next clock
+* clocks 30 to 33: ph2 transfer, then the ph1 hold of the next clock
 let worst_dm = 0
 let worst_e2 = 0
 let worst_e1 = 0
-let n = 4
-while n < 8
+let n = 30
+while n < 34
   let r2 = n + 1
   let r1n = n + 2
   unlet t2s t2e t1s t1e t0e
@@ -152,14 +153,14 @@ while n < 8
   let n = n + 1
 end
 
-* common-mode kick in ph1 of clock 30 and its recovery within that phase
+* common-mode kick in ph1 of clock 36 and its recovery within that phase
 let worst_cm = 0
 let c = 1
 while c < 5
   unlet pk tr fin
-  meas tran pk max cm$&c from=1502n to=1523n
-  meas tran fin find cm$&c at=1523n
-  meas tran tr min cm$&c from=1504n to=1523n
+  meas tran pk max cm$&c from=1802n to=1823n
+  meas tran fin find cm$&c at=1823n
+  meas tran tr min cm$&c from=1804n to=1823n
   let kick = pk - fin
   let under = fin - tr
   let cmo = 0

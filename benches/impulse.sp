@@ -4,9 +4,10 @@ impulse: one DAC packet into resonator1, delay_unit output clock by clock
 .include $ROOT/spice/delay_unit.spice
 .include $ROOT/spice/resonator1.spice
 
-* Two copies of resonator1 with their own dac: bit = 1 in clock 4 only, against bit = 0 throughout.
+* Two copies of resonator1 with their own dac: bit = 1 in clock 30 only, against bit = 0 throughout.
 * Their difference is the response to one packet of -3/8 x 1.0 V = -0.375 V, expected 0, 0, +1, 0, -1
-* (scaled by -0.375 V) in clocks 4 to 8, read at the end of each ph1.
+* (scaled by -0.375 V) in clocks 30 to 34, read at the end of each ph1. The packet waits for clock 30
+* because the common mode takes about 1 us to settle from the operating point.
 
 vdda_src vdda 0 {vdd}
 vddd_src vddd 0 {vddd}
@@ -24,8 +25,8 @@ xclk clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb latch latchb vddd 0 clockgen
 xbias iref vbn vbnc vbp vbpc vdda 0 bias
 
 * bit changes mid-ph2, as the comparator's does
-vbita bitas 0 pwl(0 0 187.5n 0 187.7n {vddd} 237.5n {vddd} 237.7n 0)
-vbitab bitabs 0 pwl(0 {vddd} 187.5n {vddd} 187.7n 0 237.5n 0 237.7n {vddd})
+vbita bitas 0 pwl(0 0 1487.5n 0 1487.7n {vddd} 1537.5n {vddd} 1537.7n 0)
+vbitab bitabs 0 pwl(0 {vddd} 1487.5n {vddd} 1487.7n 0 1537.5n 0 1537.7n {vddd})
 rbita bitas bita 100
 rbitab bitabs bitab 100
 vbitb bitbs 0 0
@@ -51,14 +52,15 @@ xload1na vcm outna mim_r2_4
 xload1pb vcm outpb mim_r2_4
 xload1nb vcm outnb mim_r2_4
 
+.save v(outpa) v(outna) v(outpb) v(outnb)
 .control
-tran 1n 460n
+tran 1n 1760n
 let packet = (v(outpa) - v(outna) - v(outpb) + v(outnb)) / (-0.375)
-meas tran r0 find packet at=222n
-meas tran r1 find packet at=272n
-meas tran r2 find packet at=322n
-meas tran r3 find packet at=372n
-meas tran r4 find packet at=422n
+meas tran r0 find packet at=1522n
+meas tran r1 find packet at=1572n
+meas tran r2 find packet at=1622n
+meas tran r3 find packet at=1672n
+meas tran r4 find packet at=1722n
 let shape = vector(5)
 let shape[0] = r0
 let shape[1] = r1

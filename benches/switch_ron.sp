@@ -1,4 +1,4 @@
-* switch_ron: on-resistance of every switch type at the levels it passes
+* Switch on-resistance
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -21,8 +21,8 @@ vrefcm refcm 0 0.9
 idp1 dp1 0 10u
 idn1 dn1 0 10u
 
-* bootstrapped input switch, clocked so that its boost capacitor is charged; about 10 uA
-* flows from out into a resistor returned 0.1 V below the input
+* bootstrapped input switch, clocked so that its boost capacitor charges. About 10 uA
+* flows from out into a resistor returned 0.1 V below the input.
 xsw swin swout swon swonb vddd 0 input_switch
 vswon swonsrc 0 pulse(0 {vddd} 5n 150p 150p 24.85n 50n)
 vswonb swonbsrc 0 pulse({vddd} 0 5n 150p 150p 24.85n 50n)

@@ -5,37 +5,37 @@
 + ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vbn vbnc vbp vbpc vdda vssa
 
 * input branch, gain 1
-xinswp inp inplp ph1 ph1b vdda vssa tgate
-xinswn inn inpln ph1 ph1b vdda vssa tgate
-xinshort inplp inpln ph2 ph2b vdda vssa tgate
+xinswp inp inplp ph1 ph1b vdda vssa tgate_r1
+xinswn inn inpln ph1 ph1b vdda vssa tgate_r1
+xinshort inplp inpln ph2 ph2b vdda vssa tgate_r1
 xcinp sump inplp mim_r1_8
 xcinn sumn inpln mim_r1_8
 
 * summing plates
-xsumvcmp sump vcm ph1e ph1eb vdda vssa tgate
-xsumvcmn sumn vcm ph1e ph1eb vdda vssa tgate
-xsumvgp sump vgp ph2e ph2eb vdda vssa tgate
-xsumvgn sumn vgn ph2e ph2eb vdda vssa tgate
+xsumvcmp sump vcm ph1e ph1eb vdda vssa tgate_r1
+xsumvcmn sumn vcm ph1e ph1eb vdda vssa tgate_r1
+xsumvgp sump vgp ph2e ph2eb vdda vssa tgate_r1
+xsumvgn sumn vgn ph2e ph2eb vdda vssa tgate_r1
 
 * c2
 xc2p vgp c2op mim_r1_8
 xc2n vgn c2on mim_r1_8
-xc2outp c2op outp ph2 ph2b vdda vssa tgate
-xc2outn c2on outn ph2 ph2b vdda vssa tgate
-xc2vcmp c2op vcm ph1 ph1b vdda vssa tgate
-xc2vcmn c2on vcm ph1 ph1b vdda vssa tgate
+xc2outp c2op outp ph2 ph2b vdda vssa tgate_r1
+xc2outn c2on outn ph2 ph2b vdda vssa tgate_r1
+xc2vcmp c2op vcm ph1 ph1b vdda vssa tgate_r1
+xc2vcmn c2on vcm ph1 ph1b vdda vssa tgate_r1
 
 * c3
 xc3p c3ip c3op mim_r1_8
 xc3n c3in c3on mim_r1_8
-xc3vgp c3ip vgp ph1e ph1eb vdda vssa tgate
-xc3vgn c3in vgn ph1e ph1eb vdda vssa tgate
-xc3outp c3op outp ph1 ph1b vdda vssa tgate
-xc3outn c3on outn ph1 ph1b vdda vssa tgate
-xc3rip c3ip vcm ph2 ph2b vdda vssa tgate
-xc3rin c3in vcm ph2 ph2b vdda vssa tgate
-xc3rop c3op vcm ph2 ph2b vdda vssa tgate
-xc3ron c3on vcm ph2 ph2b vdda vssa tgate
+xc3vgp c3ip vgp ph1e ph1eb vdda vssa tgate_r1
+xc3vgn c3in vgn ph1e ph1eb vdda vssa tgate_r1
+xc3outp c3op outp ph1 ph1b vdda vssa tgate_r1
+xc3outn c3on outn ph1 ph1b vdda vssa tgate_r1
+xc3rip c3ip vcm ph2 ph2b vdda vssa tgate_r1
+xc3rin c3in vcm ph2 ph2b vdda vssa tgate_r1
+xc3rop c3op vcm ph2 ph2b vdda vssa tgate_r1
+xc3ron c3on vcm ph2 ph2b vdda vssa tgate_r1
 
 * amplifier
 xota vgn vgp outp outn cmfb vbn vbnc vbp vbpc vdda vssa ota

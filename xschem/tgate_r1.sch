@@ -1,0 +1,25 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {LVT pair for the resonator1 delay cells, whose charge passes up to three gates in series at 0.9 V} -200 -140 0 0 0.3 0.3 {}
+T {10 um: about 1 kOhm at 0.9 V at ss_cold, against 2.6 kOhm for tgate} 60 -40 0 0 0.25 0.25 {}
+T {25/0.35 p-side: same ratio as tgate, flat R_on from 0.65 to 1.15 V} 260 60 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -40 0 0 {name=M1 W=10 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 -70 0 1 {name=l1 lab=a}
+C {devices/lab_pin.sym} -20 -40 0 0 {name=l2 lab=on}
+C {devices/lab_pin.sym} 20 -10 0 1 {name=l3 lab=b}
+C {devices/lab_pin.sym} 20 -40 0 1 {name=l4 lab=vssa}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 60 0 0 {name=M2 W=25 L=0.35 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 220 30 0 1 {name=l5 lab=a}
+C {devices/lab_pin.sym} 180 60 0 0 {name=l6 lab=onb}
+C {devices/lab_pin.sym} 220 90 0 1 {name=l7 lab=b}
+C {devices/lab_pin.sym} 220 60 0 1 {name=l8 lab=vdda}
+C {devices/iopin.sym} -200 -60 0 0 {name=p1 lab=a}
+C {devices/iopin.sym} -200 -30 0 0 {name=p2 lab=b}
+C {devices/ipin.sym} -200 0 0 0 {name=p3 lab=on}
+C {devices/ipin.sym} -200 30 0 0 {name=p4 lab=onb}
+C {devices/iopin.sym} -200 60 0 0 {name=p5 lab=vdda}
+C {devices/iopin.sym} -200 90 0 0 {name=p6 lab=vssa}
