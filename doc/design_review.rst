@@ -29,8 +29,9 @@ in signoff/pending until it is covered.
      - serious
      - Signed gains: input +3/8, DAC into resonator1 -3/8, resonator1 into resonator2 +1/3,
        DAC into resonator2 +1/4, ring returns -1 (crossed wiring).
-     - impulse bench (row resonator_impulse): one DAC packet must read 0, 0, +1, 0, -1 at the
-       delay_unit output.
+     - impulse bench (the project's row resonator_impulse, 2 % at most): one DAC packet must read
+       0, 0, +1, 0, -1 at the delay_unit output. The sign pattern holds at every corner; the slow
+       corners miss the 2 % and are pending.
    * - D3
      - Resonator1 swung to 1.3 FS (+-0.33 V per side) against a +-0.3 V OTA range, and SNDR fell to
        52.7 dB.
@@ -55,8 +56,9 @@ in signoff/pending until it is covered.
      - No plain switch conducts at 0.9 V at ss_cold with 1.62 V of gate drive.
      - serious
      - Bootstrapped IF input switch, LVT transmission gates elsewhere, sized from a switch bench.
-     - switch_ron at every corner, ss_cold in particular. The input branch's third-order term in
-       the model is pending with the model.
+     - switch_ron, run with ``signoff sim`` at each corner (no row binds it, so ``signoff run`` skips
+       it). The impulse bench showed the switches' share of the slow-corner loss, and resonator1
+       now uses tgate_r1. The input branch's third-order term in the model is pending with the model.
    * - D7
      - settle_us against the bias's own final value passed a dead bias, and a late iref was never
        run.

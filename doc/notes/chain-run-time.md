@@ -1,14 +1,21 @@
 # Chain run time
 
 The first timed run of the whole modulator (500 MOS, 292 MIM units) took 130 s for 50 clocks at tt,
-2.6 s a clock. The plan had assumed 1.1 ms a Newton iteration. The real figure was 5 ms, at 4.7
-iterations and 140 time points a clock, so 1100 clocks would have taken about 47 minutes a corner.
+2.6 s a clock. The plan had assumed 1.1 ms a Newton iteration. A 15-clock record showed about 4 ms,
+at 4.7 iterations and 140 time points a clock, so 1100 clocks would have taken about 47 minutes a
+corner on an idle machine.
 
-Cause: the sparse solver's cost per iteration, not the device count alone.
+## Attempt 1: KLU
+The configuration sets `klu` for every run. The same 15-clock record took 26.6 s of analysis against
+41.1 s with the default solver (2139 time points against 2094, power within 0.04 %). The full tt run
+still hit the 30-minute default limit, and then a 70-minute limit, with eight simulations sharing the
+machine's eight threads. Under that load the 15-clock record took 74 s.
 
-Fix: the configuration sets `klu` for every run. The same 15-clock record then took 26.6 s of
-analysis against 41.1 s with the default solver, with 2139 time points against 2094
-(power differed by 0.04 %; the bitstreams of that short run were not compared). A corner now takes about 33 minutes on one core. The first full tt run
-hit the default 30-minute limit, so the chain bench has `minutes = 70`, twice the estimate. Corners run
-in parallel under `signoff run`, so the chain sets CI's length at about 40 minutes. No noise
-analysis runs with KLU.
+## Attempt 2: a looser truncation tolerance
+With `.option trtol=20` in the chain deck, the 15-clock record under the same load took 45 s with
+1104 time points against 2219, and power agreed within 0.02 %.
+
+CHAIN_COMPARISON
+
+The chain bench has `minutes = 100`. Corners run in parallel under `signoff run`, so the chain sets
+the length of CI.
