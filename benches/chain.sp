@@ -32,8 +32,8 @@ rinn vinns vinn 50
 xdut vinp vinn clk iref vrefp vrefn bit vdda 0 vddd 0 modulator
 cbitpin bit 0 50f
 
-* Half the time points of the default truncation tolerance, with the same power to 0.02 % in a
-* 15-clock comparison; the full-record SNDR of both settings is compared in the chain notes.
+* A looser truncation tolerance halves the time points. In a 15-clock comparison power agreed to
+* 0.02 %; the full record with the default tolerance did not finish within 70 minutes.
 .option trtol=20
 
 .save v(bit) i(vdda_src) i(vddd_src) i(vrefp_src) i(vrefn_src)

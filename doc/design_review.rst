@@ -71,7 +71,9 @@ in signoff/pending until it is covered.
        takes about 20 minutes.
      - minor
      - Only bit and the supply currents are saved, and no planted fault aims at a chain row.
-     - The timed 50-clock run recorded in the chain bench's minutes, and the sign-off log.
+     - A timed 50-clock run (130 s at tt), then full runs: the circuit holds 500 MOS and 292 MIM
+       units, and a full corner took about 48 minutes with KLU and trtol=20 while five runs shared
+       the machine. The chain bench has minutes = 100 (chain run-time note).
    * - D9
      - A 1024-clock SNDR moves by about +-5 dB with input phase alone.
      - minor

@@ -15,7 +15,10 @@ machine's eight threads. Under that load the 15-clock record took 74 s.
 With `.option trtol=20` in the chain deck, the 15-clock record under the same load took 45 s with
 1104 time points against 2219, and power agreed within 0.02 %.
 
-CHAIN_COMPARISON
+The full tt record with trtol=20 finished in about 48 minutes with five simulations sharing the
+machine, and gave sndr_db = 57.99, iq_dbfs = -6.451 and power_mw = 2.554. The same record with the
+default tolerance passed the 70-minute limit, so the two settings have not been compared over a full
+record. That comparison stays open, and the SNDR at tt may move by the error that trtol=20 brings.
 
 The chain bench has `minutes = 100`. Corners run in parallel under `signoff run`, so the chain sets
 the length of CI.

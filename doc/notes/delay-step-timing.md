@@ -10,3 +10,7 @@ Cause: the common-mode loop converges from the operating point in about 125 ns p
 
 Fix: both benches now wait for clock 30 (1.5 us) before the step, and the common-mode kick comes at
 clock 36. The chain bench already had 76 warm-up clocks (3.8 us).
+
+The first delay_step also counted ph2e's falling edges from one too few. At power-up clk is low, so
+ph2 and ph2e start high and fall once before the first ph1, and the window closed before it opened.
+The bench now counts that first fall.
