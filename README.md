@@ -18,7 +18,8 @@ mixes the 1-bit stream to I and Q at fs/4 and decimates each by 25 with a sinc-c
 
 Every figure below comes from ngspice on the schematic netlists (no layout is drawn yet), run by
 `signoff`. The chain figures at tt come from `signoff sim signoff/modulator.toml chain --corner tt`;
-the block figures from `signoff sim` of the named bench at each corner. The model rows are not built
+the block figures from the `signoff run` of this revision (delay_step, impulse, ota_ac, startup,
+clockgen, comparator at every corner). The model rows are not built
 yet and stand in signoff/pending.
 
 | Row | Limit | Figure | Source and run |
@@ -29,8 +30,8 @@ yet and stand in signoff/pending.
 | ota_dc_gain | 60 dB | 66.7 dB worst (ota_small at ss_hot); ota 67.4 to 70.6 dB | schematic, ota_ac at every corner |
 | ota_ugf at ss_hot, 0.5 pF | 80 MHz | 216 MHz (ota), 185 MHz (ota_small) | schematic, ota_ac at ss_hot |
 | ota_phase_margin at ss_hot, 0.5 pF | 60 deg | 63.1 deg (ota), 66.9 deg (ota_small) | schematic, ota_ac at ss_hot |
-| dm_stability: delay-cell step overshoot | 10 % | DM_OVERSHOOT | schematic, delay_step, all four cells |
-| cm_stability: common-mode step overshoot | 10 % | CM_OVERSHOOT | schematic, delay_step, all four cells |
+| dm_stability: delay-cell step overshoot | 10 % | 3.3 % worst (ss_cold), 0.04 % at tt | schematic, delay_step, all four cells |
+| cm_stability: common-mode step overshoot | 10 % | 2.4 % worst (ss_hot), 0 % at tt | schematic, delay_step, all four cells |
 | bias_startup | 5 us | 0.34 us worst (iref with the supply and 20 us late) | schematic, startup at every corner |
 | resonator_impulse (own row) | 2 % | 1.7 % at tt, 0.6 % at ff_cold, 7.4 % at ss_hot, 6.9 % at ss_cold | schematic, impulse at every corner |
 | peak_sndr, dynamic_range, sfdr, idle_noise_mismatch, model_agreement | see the specification | not built | the model comes later |
@@ -41,9 +42,11 @@ The chain's spectrum at tt (Hann window over the 1024 clocks, same run as above)
 ![spectrum at tt](doc/spectrum_tt.png)
 
 The plan's design targets that are missed while their limits hold: the clock generator draws
-0.86 mW at tt against a 0.45 mW target (with 1.5 pF on each phase line in its bench), ota draws
-0.75 mW against 0.7 mW and ota_small 0.32 mW against 0.25 mW. The delay cells settle to 0.5 % at tt
-and to 3 % at ss_cold in the worst cell against a 0.3 % target (delay_step's settle_err_ph2_pct).
+0.86 mW at tt against a 0.45 mW target (clockgen bench, 1.5 pF on each phase line), and the OTAs
+draw about 0.75 mW (ota) and 0.32 mW (ota_small) against 0.7 and 0.25 mW (scratch transients of the
+OTAs at tt; no project bench prints them). The worst delay cell settles to 0.25 % in ph2 and 0.34 %
+in ph1 at tt, and to 2.9 % and 1.4 % at the slow corners, against a 0.3 % target (delay_step's
+settle_err_ph2_pct and settle_err_ph1_pct).
 
 ## Tools and commands
 
