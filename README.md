@@ -17,16 +17,15 @@ mixes the 1-bit stream to I and Q at fs/4 and decimates each by 25 with a sinc-c
 ## Results
 
 Every figure below comes from ngspice on the schematic netlists (no layout is drawn yet), run by
-`signoff`. The chain figures at tt come from `signoff sim signoff/modulator.toml chain --corner tt`;
-the block figures from the `signoff run` of this revision (delay_step, impulse, ota_ac, startup,
-clockgen, comparator at every corner). The model rows are not built
+`signoff`. All figures come from the `signoff run` of this revision's circuits in a fresh clone (the chain at
+tt gave the same figures under `signoff sim signoff/modulator.toml chain --corner tt`). The model rows are not built
 yet and stand in signoff/pending.
 
 | Row | Limit | Figure | Source and run |
 |---|---|---|---|
-| function_typical: I/Q level of a -6 dBFS tone at 5.078125 MHz | -7 to -5 dBFS | -6.45 dBFS at tt (sinc-cubed droop 0.41 dB included) | schematic, chain at tt |
-| function_corners: in-band SNDR, 1024-clock record | 55 dB | 57.99 dB at tt; CORNER_SNDR | schematic, chain |
-| power | 4 mW at tt | 2.55 mW | schematic, chain at tt (transient supply and reference currents) |
+| function_typical: I/Q level of a -6 dBFS tone at 5.078125 MHz | -7 to -5 dBFS | -6.45 dBFS at tt (sinc-cubed droop 0.41 dB included); -6.80 to -6.47 dBFS at the other corners | schematic, chain |
+| function_corners: in-band SNDR, 1024-clock record | 55 dB | 57.99 dB at tt, 64.25 dB at ss_hot, 65.41 dB at ss_cold, 68.52 dB at ff_cold | schematic, chain at every corner |
+| power | 4 mW at tt | 2.55 mW (2.24 to 2.82 mW at the other corners) | schematic, chain at tt (transient supply and reference currents) |
 | ota_dc_gain | 60 dB | 66.7 dB worst (ota_small at ss_hot); ota 67.4 to 70.6 dB | schematic, ota_ac at every corner |
 | ota_ugf at ss_hot, 0.5 pF | 80 MHz | 216 MHz (ota), 185 MHz (ota_small) | schematic, ota_ac at ss_hot |
 | ota_phase_margin at ss_hot, 0.5 pF | 60 deg | 63.1 deg (ota), 66.9 deg (ota_small) | schematic, ota_ac at ss_hot |

@@ -20,5 +20,7 @@ machine, and gave sndr_db = 57.99, iq_dbfs = -6.451 and power_mw = 2.554. The sa
 default tolerance passed the 70-minute limit, so the two settings have not been compared over a full
 record. That comparison stays open, and the SNDR at tt may move by the error that trtol=20 brings.
 
-The chain bench has `minutes = 100`. Corners run in parallel under `signoff run`, so the chain sets
-the length of CI.
+In the `signoff run` of the same circuits in a fresh clone, with the four corners in parallel, the
+chain gave 57.99 dB at tt, 64.25 dB at ss_hot, 65.41 dB at ss_cold and 68.52 dB at ff_cold, and the
+spec check took 71 minutes in all. tt and the slow corners finished in about 45 minutes, ff_cold in
+about 70. The chain bench has `minutes = 110`, and the chain sets the length of CI.

@@ -28,4 +28,6 @@ ss_hot, 6.9 % at ss_cold and 0.6 % at ff_cold.
 At ss the virtual-ground error is now as large as the switch drops. delay_sum's ph2 transfer settles
 with a time constant near 5.2 ns at ss_cold, from the OTA's 1.2 mS into about 1.5 pF a side at a
 feedback factor near 0.34. Meeting the 2 % impulse row at ss needs more OTA bandwidth there or a
-longer transfer window. The resonator_impulse row stays pending with these figures.
+longer transfer window. The resonator_impulse row stays pending with these figures. The loss left
+at ss did not cost the chain its SNDR row: 64.25 dB at ss_hot and 65.41 dB at ss_cold over the
+1024-clock record, against 57.99 dB at tt (that record's SNDR moves by several dB with input phase).
