@@ -16,10 +16,11 @@ mixes the 1-bit stream to I and Q at fs/4 and decimates each by 25 with a sinc-c
 
 ## Results
 
-Every figure below comes from ngspice on the schematic netlists (no layout is drawn yet), run by
-`signoff`. All figures come from the `signoff run` of this revision's circuits in a fresh clone (the chain at
-tt gave the same figures under `signoff sim signoff/modulator.toml chain --corner tt`). The model rows are not built
-yet and stand in signoff/pending.
+Every figure below comes from ngspice on the schematic netlists (no layout is drawn yet), in the
+`signoff run` of this revision's circuits in a fresh clone. The chain at tt gave the same figures
+under `signoff sim signoff/modulator.toml chain --corner tt`. The model and logic rows are not built
+yet and stand in signoff/pending. In the same run both planted bias faults (start-up removed,
+start-up stuck) failed bias_startup, as they must.
 
 | Row | Limit | Figure | Source and run |
 |---|---|---|---|
@@ -36,7 +37,7 @@ yet and stand in signoff/pending.
 | peak_sndr, dynamic_range, sfdr, idle_noise_mismatch, model_agreement | see the specification | not built | the model comes later |
 | logic rows (bench, reset test, slack, routing) | 0 failures, 0 unknowns, no negative slack | not built | the logic bench and flow come later |
 
-The chain's spectrum at tt (Hann window over the 1024 clocks, same run as above):
+The chain's spectrum at tt (Hann window over the 1024 clocks, from the `signoff sim` run named above):
 
 ![spectrum at tt](doc/spectrum_tt.png)
 
