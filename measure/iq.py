@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from measure.spectrum import as_signal
+
 DECIMATION = 25
 
 # |I + jQ| of a 0 dBFS tone exactly at fs/4. The mixer keeps half the tone's amplitude.
@@ -18,14 +20,7 @@ def iq_dbfs(i_words, q_words, settle_words=SETTLE_WORDS):
     """20 log10(mean |I + jQ| / 7812.5) over the words after the filter has filled."""
     paths = []
     for name, words in (("I", i_words), ("Q", q_words)):
-        try:
-            values = np.asarray(words, dtype=float)
-        except (TypeError, ValueError) as error:
-            raise ValueError(f"{name} words: not numeric ({error})") from None
-        if values.ndim != 1:
-            raise ValueError(f"{name} words: expected a 1-D sequence, got shape {values.shape}")
-        if not np.all(np.isfinite(values)):
-            raise ValueError(f"{name} words: contain NaN or infinite values")
+        values = as_signal(words, f"{name} words", minimum=0)
         if np.any(values < WORD_MINIMUM) or np.any(values > WORD_MAXIMUM):
             raise ValueError(f"{name} words: outside the 16-bit range")
         paths.append(values)

@@ -15,16 +15,16 @@ LOBE_HALF_WIDTH_BINS = 2.0
 MINIMUM_SAMPLES = 16
 
 
-def as_signal(values, name="signal"):
+def as_signal(values, name="signal", minimum=MINIMUM_SAMPLES):
     """Return values as a finite 1-D float array, or raise ValueError naming them."""
     try:
         signal = np.asarray(values, dtype=float)
     except (TypeError, ValueError) as error:
-        raise ValueError(f"{name}: not a numeric sequence ({error})") from None
+        raise ValueError(f"{name}: not numeric ({error})") from None
     if signal.ndim != 1:
         raise ValueError(f"{name}: expected a 1-D sequence, got shape {signal.shape}")
-    if signal.size < MINIMUM_SAMPLES:
-        raise ValueError(f"{name}: {signal.size} samples, need at least {MINIMUM_SAMPLES}")
+    if signal.size < minimum:
+        raise ValueError(f"{name}: {signal.size} samples, need at least {minimum}")
     if not np.all(np.isfinite(signal)):
         raise ValueError(f"{name}: contains NaN or infinite samples")
     return signal
