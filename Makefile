@@ -6,7 +6,7 @@ XSCHEM_FLAGS = -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists chain test clean
+.PHONY: all netlists chain trtol test clean
 
 all: netlists
 
@@ -29,3 +29,29 @@ test:
 chain: netlists
 	signoff sim signoff/modulator.toml chain --corner tt
 	python3 measure/plot_spectrum.py build/signoff/modulator.sim.chain/spec/chain/tt/spectrum.csv doc/spectrum_tt.png
+
+# the chain's truncation tolerance against the default (note doc/notes/chain-truncation-tolerance.md)
+trtol: netlists
+	signoff sim signoff/modulator.toml trtol --corner tt --out build/trtol-tt
+	signoff sim signoff/modulator.toml trtol --corner ff_cold --out build/trtol-ff_cold
+
+# the drawn cells of resonator1, from the kit's generators and the drawing script
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# netlists that signoff/resonator1.toml reads beside the drawn cells
+R1_SIGNOFF := ota ota_small bias clockgen booster vcm_divider dac
+
+.PHONY: layout
+layout: build/gds/ota.gds build/gds/resonator1.gds build/resonator1.spice $(R1_SIGNOFF:%=build/xschem/%.spice)
+
+build/gds/ota.gds build/gds/resonator1.gds &: layout/resonator1.tcl
+	@mkdir -p build/gds
+	@rm -f build/gds/ota.gds build/gds/resonator1.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/resonator1.tcl </dev/null
+	@test -s build/gds/ota.gds && test -s build/gds/resonator1.gds || { echo "no layout written"; exit 1; }
+
+# schematic of resonator1 for LVS, without the wire estimates of its leaf cells (C lines)
+R1_LEAVES := ota ota_small cmfb tgate tgate_r1 bswitch bswitch_r1 input_switch
+build/resonator1.spice: spice/mim_arrays.spice spice/delay_sum.spice spice/delay_unit.spice spice/resonator1.spice $(R1_LEAVES:%=build/xschem/%.spice)
+	cat spice/mim_arrays.spice spice/delay_sum.spice spice/delay_unit.spice spice/resonator1.spice > $@
+	for cell in $(R1_LEAVES); do grep -v '^C' build/xschem/$$cell.spice >> $@; done

@@ -29,6 +29,22 @@ rlatb latbsrc latchb 200
 cbit bit 0 20f
 cbitb bitb 0 20f
 
+* moving input, as resonator2's delay_sum output in the loop: 150 mV the wrong way until 1.5 ns
+* before the latch edge at 127 ns, +1 mV from 0.5 ns before it
+xmov movp movn latchm latchmb bitm bitmb vbn vdda 0 vddd 0 comparator
+vmovp msrcp 0 pwl(0 0.8995 100n 0.8995 101n 0.8245 125.5n 0.8245 126.5n 0.9005)
+vmovn msrcn 0 pwl(0 0.9005 100n 0.9005 101n 0.9755 125.5n 0.9755 126.5n 0.8995)
+rmovp msrcp movp 200
+rmovn msrcn movn 200
+cmovp movp 0 0.7p
+cmovn movn 0 0.7p
+vlatm latmsrc 0 pulse(0 {vddd} 27n 150p 150p 23.85n 50n)
+vlatmb latmbsrc 0 pulse({vddd} 0 27n 150p 150p 23.85n 50n)
+rlatm latmsrc latchm 200
+rlatmb latmbsrc latchmb 200
+cbitm bitm 0 20f
+cbitmb bitmb 0 20f
+
 * With the default chgtol, ngspice can stop with a too-small timestep at a clock
 * edge after a quiet stretch. A tighter charge tolerance avoids it.
 .option chgtol=1e-16
@@ -42,9 +58,13 @@ meas tran lat1 when v(latch)=$&th rise=1 td=120n
 meas tran dec1 when v(bit)=$&th rise=1 td=120n
 meas tran lat2 when v(latch)=$&th rise=1 td=170n
 meas tran dec2 when v(bit)=$&th fall=1 td=170n
+meas tran latm when v(latchm)=$&th rise=1 td=120n
+meas tran decm when v(bitm)=$&th rise=1 td=120n
 let decisions = vector(2)
 let decisions[0] = dec1 - lat1
 let decisions[1] = dec2 - lat2
+let moving_decision = (decm - latm) * 1e9
+echo "moving_decision_ns = $&moving_decision"
 let decision = vecmax(decisions) * 1e9
 echo "decision_ns = $&decision"
 

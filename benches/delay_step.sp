@@ -12,16 +12,25 @@ delay_step: step response of the four delay cells in their resonators, ph2 trans
 
 vdda_src vdda 0 {vdd}
 vddd_src vddd 0 {vddd}
-vrefp_src vrefp 0 1.15
-vrefn_src vrefn 0 0.65
-vcm_src vcms 0 0.9
-rvcm vcms vcm 100
+vrefp_src vrefps 0 1.15
+vrefn_src vrefns 0 0.65
+rrefp vrefps vrefp 10
+rrefn vrefns vrefn 10
+xvcm vrefp vrefn vcm 0 vcm_divider
 iref_src vdda iref 20u
 
 vclk clks 0 pulse(0 {vddd} 0 200p 200p 24.8n 50n)
 rclk clks clk 50
 xclk clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb latch latchb vddd 0 clockgen
 xbias iref vbn vbnc vbp vbpc vdda 0 bias
+xbst1 ph1 bph1 bph2 vcm vddd 0 booster
+xbst2 ph2 bph2 bph1 vcm vddd 0 booster
+xbst1e ph1e bph1e bph2e vcm vddd 0 booster
+xbst2e ph2e bph2e bph1e vcm vddd 0 booster
+cwbph1 bph1 0 100f
+cwbph1e bph1e 0 100f
+cwbph2 bph2 0 100f
+cwbph2e bph2e 0 100f
 
 * input: +0.5 V differential during ph1 of clock 30, through 50 ohm
 vinp_src vinps 0 pwl(0 0.9 1500n 0.9 1500.2n 1.15 1526.2n 1.15 1526.4n 0.9)
@@ -29,20 +38,18 @@ vinn_src vinns 0 pwl(0 0.9 1500n 0.9 1500.2n 0.65 1526.2n 0.65 1526.4n 0.9)
 rinp vinps vinp 50
 rinn vinns vinn 50
 
-* DAC plates: vcm, and +0.5 V differential in ph1 of clock 30 (into both resonators)
-vdp1 dp1s 0 pwl(0 0.9 1501n 0.9 1501.2n 1.15 1526.2n 1.15 1526.4n 0.9)
-vdn1 dn1s 0 pwl(0 0.9 1501n 0.9 1501.2n 0.65 1526.2n 0.65 1526.4n 0.9)
-rdp1 dp1s dp1 10
-rdn1 dn1s dn1 10
-vdp2 dp2s 0 pwl(0 0.9 1501n 0.9 1501.2n 1.15 1526.2n 1.15 1526.4n 0.9)
-vdn2 dn2s 0 pwl(0 0.9 1501n 0.9 1501.2n 0.65 1526.2n 0.65 1526.4n 0.9)
-rdp2 dp2s dp2 10
-rdn2 dn2s dn2 10
+* DAC: bit and bitb both low leave the plates at vcm, so only clock 30 carries a packet. A constant
+* bit would drive both undamped resonators from the start and clip resonator2 before clock 30.
+vbit bits 0 pwl(0 0 1487.5n 0 1487.7n {vddd} 1537.5n {vddd} 1537.7n 0)
+vbitb bitbs 0 0
+rbit bits dbit 100
+rbitb bitbs dbitb 100
+xdac dbit dbitb ph1 ph1b ph2 ph2b vrefp vrefn vcm dp1 dn1 dp2 dn2 vdda 0 vddd 0 dac
 
 xres1 vinp vinn dp1 dn1 r1p r1n vcm
-+ ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vbn vbnc vbp vbpc vdda 0 vddd 0 resonator1
++ ph1 ph1b ph2 ph2b bph1 bph1e bph2 bph2e vbn vbnc vbp vbpc vdda 0 vddd 0 resonator1
 xres2 r1p r1n dp2 dn2 qp qn r2p r2n vcm
-+ ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vbn vbnc vbp vbpc vdda 0 resonator2
++ ph1 ph1b ph2 ph2b bph1 bph1e bph2 bph2e vbn vbnc vbp vbpc vdda 0 resonator2
 xcmp qp qn latch latchb bit bitb vbn vdda 0 vddd 0 comparator
 cbit bit 0 50f
 
@@ -60,7 +67,7 @@ ck4n kick r2n 100f
 
 .csparam half={vddd/2}
 .save v(ph1) v(ph1e) v(ph2) v(ph2e) v(vinp) v(vinn) v(dp1) v(dn1) v(dp2) v(dn2)
-.save v(xres1.sump) v(xres1.sumn) v(r1p) v(r1n) v(qp) v(qn) v(r2p) v(r2n)
+.save v(vcm) v(xres1.sump) v(xres1.sumn) v(r1p) v(r1n) v(qp) v(qn) v(r2p) v(r2n)
 .control
 tran 0.1n 1830n
 let cell1 = v(xres1.sump) - v(xres1.sumn)
@@ -74,6 +81,29 @@ let cm4 = (v(r2p) + v(r2n))/2
 let vin = v(vinp) - v(vinn)
 let vdac1 = v(dp1) - v(dn1)
 let vdac2 = v(dp2) - v(dn2)
+
+* Offset of each cell at rest, held at the end of ph1 and averaged over clocks 26 to 29 while input
+* and DAC are idle. Four clocks cancel any ring left at fs/4.
+let worst_off = 0
+let c = 1
+while c < 5
+  let total = 0
+  let k = 27
+  while k < 31
+    unlet tr vr
+    meas tran tr when v(ph1e)=$&half fall=$&k
+    let trd = tr - 0.05e-9
+    meas tran vr find cell$&c at=$&trd
+    let total = total + vr
+    let k = k + 1
+  end
+  let off = 1000*total/4
+  echo "cell $&c offset at rest $&off mV"
+  if abs(off) gt worst_off
+    let worst_off = abs(off)
+  end
+  let c = c + 1
+end
 
 * clocks 30 to 33: ph2 transfer, then the ph1 hold of the next clock
 let worst_dm = 0
@@ -155,6 +185,8 @@ end
 
 * common-mode kick in ph1 of clock 36 and its recovery within that phase
 let worst_cm = 0
+let worst_cmoff = 0
+meas tran vcmrest find v(vcm) at=1798n
 let c = 1
 while c < 5
   unlet pk tr fin
@@ -171,7 +203,12 @@ while c < 5
     let worst_cm = cmo
   end
   let cmk = 1000*kick
-  let cmf = 1000*(fin - 0.9)
+  unlet cmrest
+  meas tran cmrest find cm$&c at=1798n
+  let cmf = 1000*(cmrest - vcmrest)
+  if abs(cmf) gt worst_cmoff
+    let worst_cmoff = abs(cmf)
+  end
   let cmp = 100*cmo
   echo "cell $&c common mode: kick $&cmk mV, overshoot $&cmp %, offset from vcm $&cmf mV"
   let c = c + 1
@@ -179,10 +216,31 @@ end
 
 let dm_overshoot_pct = 100*worst_dm
 let cm_overshoot_pct = 100*worst_cm
+* vcm where it counts: at the end of each phase of clocks 28 to 35, after the switches settle
+let vcm_err_mv = 0
+let n = 28
+while n < 36
+  let tend1 = n*50e-9 + 24e-9
+  let tend2 = n*50e-9 + 49e-9
+  unlet v1 v2
+  meas tran v1 find v(vcm) at=$&tend1
+  meas tran v2 find v(vcm) at=$&tend2
+  if 1000*abs(v1 - 0.9) gt vcm_err_mv
+    let vcm_err_mv = 1000*abs(v1 - 0.9)
+  end
+  if 1000*abs(v2 - 0.9) gt vcm_err_mv
+    let vcm_err_mv = 1000*abs(v2 - 0.9)
+  end
+  let n = n + 1
+end
+let cm_offset_mv = worst_cmoff
 let settle_err_ph2_pct = 100*worst_e2
 let settle_err_ph1_pct = 100*worst_e1
 echo "dm_overshoot_pct = $&dm_overshoot_pct"
 echo "cm_overshoot_pct = $&cm_overshoot_pct"
+echo "cm_offset_mv = $&cm_offset_mv"
+echo "cell_offset_mv = $&worst_off"
+echo "vcm_err_mv = $&vcm_err_mv"
 echo "settle_err_ph2_pct = $&settle_err_ph2_pct"
 echo "settle_err_ph1_pct = $&settle_err_ph1_pct"
 .endc

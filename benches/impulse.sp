@@ -1,28 +1,41 @@
-impulse: one DAC packet into resonator1, delay_unit output clock by clock
+impulse: one DAC packet into each resonator, delay_unit output clock by clock
 .include $ROOT/spice/mim_arrays.spice
 .include $ROOT/spice/delay_sum.spice
 .include $ROOT/spice/delay_unit.spice
 .include $ROOT/spice/resonator1.spice
+.include $ROOT/spice/resonator2.spice
 
-* Two copies of resonator1 with their own dac: bit = 1 in clock 30 only, against bit = 0 throughout.
-* Their difference is the response to one packet of -3/8 x 1.0 V = -0.375 V, expected 0, 0, +1, 0, -1
-* (scaled by -0.375 V) in clocks 30 to 34, read at the end of each ph1. The packet waits for clock 30
-* because the common mode takes about 1 us to settle from the operating point.
+* Two copies of each resonator on their own dac: bit = 1 in clock 30 only, against bit = 0 throughout.
+* Their difference is the response to one packet, -3/8 x 1.0 V = -0.375 V into resonator1 and
+* +1/4 x 1.0 V = +0.25 V into resonator2, expected 0, 0, +1, 0, -1 (scaled by the packet) in clocks
+* 30 to 34, read at the end of each ph1. The packet waits for clock 30 because the common mode takes
+* about 1 us to settle from the operating point.
 
 vdda_src vdda 0 {vdd}
 vddd_src vddd 0 {vddd}
-vrefp_src vrefp 0 1.15
-vrefn_src vrefn 0 0.65
-vcm_src vcms 0 0.9
-rvcm vcms vcm 100
+vrefp_src vrefps 0 1.15
+vrefn_src vrefns 0 0.65
+rrefp vrefps vrefp 10
+rrefn vrefns vrefn 10
+xvcm vrefp vrefn vcm 0 vcm_divider
 iref_src vdda iref 20u
-vinp_src vinp 0 0.9
-vinn_src vinn 0 0.9
+vinp_src vinps 0 0.9
+vinn_src vinns 0 0.9
+rinp vinps vinp 50
+rinn vinns vinn 50
 
 vclk clks 0 pulse(0 {vddd} 0 200p 200p 24.8n 50n)
 rclk clks clk 50
 xclk clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb latch latchb vddd 0 clockgen
 xbias iref vbn vbnc vbp vbpc vdda 0 bias
+xbst1 ph1 bph1 bph2 vcm vddd 0 booster
+xbst2 ph2 bph2 bph1 vcm vddd 0 booster
+xbst1e ph1e bph1e bph2e vcm vddd 0 booster
+xbst2e ph2e bph2e bph1e vcm vddd 0 booster
+cwbph1 bph1 0 100f
+cwbph1e bph1e 0 100f
+cwbph2 bph2 0 100f
+cwbph2e bph2e 0 100f
 
 * bit changes mid-ph2, as the comparator's does
 vbita bitas 0 pwl(0 0 1487.5n 0 1487.7n {vddd} 1537.5n {vddd} 1537.7n 0)
@@ -36,15 +49,11 @@ rbitbb bitbbs bitbb 100
 
 xdaca bita bitab ph1 ph1b ph2 ph2b vrefp vrefn vcm dp1a dn1a dp2a dn2a vdda 0 vddd 0 dac
 xdacb bitb bitbb ph1 ph1b ph2 ph2b vrefp vrefn vcm dp1b dn1b dp2b dn2b vdda 0 vddd 0 dac
-xload2pa vcm dp2a mim_r2_3
-xload2na vcm dn2a mim_r2_3
-xload2pb vcm dp2b mim_r2_3
-xload2nb vcm dn2b mim_r2_3
 
 xresa vinp vinn dp1a dn1a outpa outna vcm
-+ ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vbn vbnc vbp vbpc vdda 0 vddd 0 resonator1
++ ph1 ph1b ph2 ph2b bph1 bph1e bph2 bph2e vbn vbnc vbp vbpc vdda 0 vddd 0 resonator1
 xresb vinp vinn dp1b dn1b outpb outnb vcm
-+ ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vbn vbnc vbp vbpc vdda 0 vddd 0 resonator1
++ ph1 ph1b ph2 ph2b bph1 bph1e bph2 bph2e vbn vbnc vbp vbpc vdda 0 vddd 0 resonator1
 
 * resonator2 input branch as the load of each resonator1 output
 xload1pa vcm outpa mim_r2_4
@@ -52,30 +61,86 @@ xload1na vcm outna mim_r2_4
 xload1pb vcm outpb mim_r2_4
 xload1nb vcm outnb mim_r2_4
 
-.save v(outpa) v(outna) v(outpb) v(outnb)
+* resonator2 on the same dac plates, its input branch sampling vcm, with the comparator on delay_sum
+xres2a vcm vcm dp2a dn2a qpa qna r2pa r2na vcm
++ ph1 ph1b ph2 ph2b bph1 bph1e bph2 bph2e vbn vbnc vbp vbpc vdda 0 resonator2
+xres2b vcm vcm dp2b dn2b qpb qnb r2pb r2nb vcm
++ ph1 ph1b ph2 ph2b bph1 bph1e bph2 bph2e vbn vbnc vbp vbpc vdda 0 resonator2
+xcmpa qpa qna latch latchb deca decab vbn vdda 0 vddd 0 comparator
+xcmpb qpb qnb latch latchb decb decbb vbn vdda 0 vddd 0 comparator
+cwqpa qpa 0 30f
+cwqna qna 0 30f
+cwqpb qpb 0 30f
+cwqnb qnb 0 30f
+cdeca deca 0 20f
+cdecb decb 0 20f
+
+.save v(outpa) v(outna) v(outpb) v(outnb) v(r2pa) v(r2na) v(r2pb) v(r2nb) v(vcm)
 .control
 tran 1n 1760n
-let packet = (v(outpa) - v(outna) - v(outpb) + v(outnb)) / (-0.375)
-meas tran r0 find packet at=1522n
-meas tran r1 find packet at=1572n
-meas tran r2 find packet at=1622n
-meas tran r3 find packet at=1672n
-meas tran r4 find packet at=1722n
-let shape = vector(5)
-let shape[0] = r0
-let shape[1] = r1
-let shape[2] = r2
-let shape[3] = r3
-let shape[4] = r4
+let diff1 = v(outpa) - v(outna) - v(outpb) + v(outnb)
+let diff2 = v(r2pa) - v(r2na) - v(r2pb) + v(r2nb)
+
+* copy difference at the end of ph1, clocks 22 to 34
+let d1 = vector(13)
+let d2 = vector(13)
+let k = 0
+while k < 13
+  let tk = 1122e-9 + k*50e-9
+  unlet apart1 apart2
+  meas tran apart1 find diff1 at=$&tk
+  meas tran apart2 find diff2 at=$&tk
+  let d1[k] = apart1
+  let d2[k] = apart2
+  let k = k + 1
+end
+
+* Under mismatch the two copies rest at different offsets and ring apart at fs/4 from the operating
+* point, by up to a few hundred mV in resonator2. That ring fades and turns slowly, so each reading
+* has the rest difference taken off, extrapolated on a straight line from the same phase one and two
+* periods earlier. A plain one-period subtraction left over 1 % in resonator2.
+let shape1 = vector(5)
+let shape2 = vector(5)
+let k = 0
+while k < 5
+  let shape1[k] = (d1[k+8] - 2*d1[k+4] + d1[k]) / (-0.375)
+  let shape2[k] = (d2[k+8] - 2*d2[k+4] + d2[k]) / 0.25
+  let k = k + 1
+end
+let rest1 = 1000*d1[7]
+let rest2 = 1000*d2[7]
+echo "copies apart at rest in clock 29: resonator1 $&rest1 mV, resonator2 $&rest2 mV"
+
 let expected = vector(5)*0
 let expected[2] = 1
 let expected[4] = -1
-let impulse_err_pct = 100*vecmax(abs(shape - expected))
-echo "impulse_r0 = $&r0"
-echo "impulse_r1 = $&r1"
-echo "impulse_r2 = $&r2"
-echo "impulse_r3 = $&r3"
-echo "impulse_r4 = $&r4"
+let err1 = 100*vecmax(abs(shape1 - expected))
+let err2 = 100*vecmax(abs(shape2 - expected))
+let impulse_err_pct = err1
+if err2 gt err1
+  let impulse_err_pct = err2
+end
+let impulse_r0 = shape1[0]
+let impulse_r1 = shape1[1]
+let impulse_r2 = shape1[2]
+let impulse_r3 = shape1[3]
+let impulse_r4 = shape1[4]
+let impulse2_r0 = shape2[0]
+let impulse2_r1 = shape2[1]
+let impulse2_r2 = shape2[2]
+let impulse2_r3 = shape2[3]
+let impulse2_r4 = shape2[4]
+echo "impulse_r0 = $&impulse_r0"
+echo "impulse_r1 = $&impulse_r1"
+echo "impulse_r2 = $&impulse_r2"
+echo "impulse_r3 = $&impulse_r3"
+echo "impulse_r4 = $&impulse_r4"
+echo "impulse2_r0 = $&impulse2_r0"
+echo "impulse2_r1 = $&impulse2_r1"
+echo "impulse2_r2 = $&impulse2_r2"
+echo "impulse2_r3 = $&impulse2_r3"
+echo "impulse2_r4 = $&impulse2_r4"
+echo "impulse2_err_pct = $&err2"
 echo "impulse_err_pct = $&impulse_err_pct"
 .endc
 .end

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by readers who had no part in it. They worked concrete
 cases through the loop, the budgets and the run times, and each finding below was fixed in the plan
-before any circuit was drawn. A second reading of the plan added R1 and R2. The last column names
+before any circuit was drawn. A second reading of the plan added R1 and R2. The first transistor
+loop was then read and run (R3 to R12), and the revised plan read again (D12 to D16). The last column names
 the bench or run that covers each case, or the reason it is still open. A row marked pending stands
 in signoff/pending until it is covered.
 
@@ -30,23 +31,26 @@ in signoff/pending until it is covered.
      - Signed gains: input +3/8, DAC into resonator1 -3/8, resonator1 into resonator2 +1/3,
        DAC into resonator2 +1/4, ring returns -1 (crossed wiring).
      - impulse bench (the project's row resonator_impulse, 2 % at most): one DAC packet must read
-       0, 0, +1, 0, -1 at the delay_unit output. The sign pattern holds at every corner; the slow
-       corners miss the 2 % and are pending.
+       0, 0, +1, 0, -1 at the delay_unit output, at every corner.
    * - D3
      - Resonator1 swung to 1.3 FS (+-0.33 V per side) against a +-0.3 V OTA range, and SNDR fell to
        52.7 dB.
      - serious
      - Resonator1 scaled by 0.75 (3/8 branches, 1/3 into resonator2). Headroom is checked at
        +-0.28 V per side at ss_cold.
-     - chain.sndr_db at every corner (function_corners). The model's output limit is pending with
-       the model.
+     - chain.sndr_db at every corner (function_corners). headroom bench at ss_cold (row
+       ota_headroom): resonator1's OTA held at +-0.28 V per side, every device's drain-source margin
+       above Vdsat at least 100 mV. At ss_hot the cascodes keep far less (row ota_headroom_hot,
+       pending). The model's output limit is pending with the model.
    * - D4
      - The OTA targets at 0.5 pF said nothing of settling into the real loads (5 to 18 % short at the
        end of a 21 ns window).
      - serious
      - Every delay cell settles to 0.3 % in ph2 and ph1 with its real load, and each OTA is sized
        from that transient.
-     - delay_step prints settle_err_ph2_pct and settle_err_ph1_pct over all four cells.
+     - delay_step prints settle_err_ph2_pct and settle_err_ph1_pct over all four cells. No row
+       gates them. Resonator1's cells meet 0.3 % at ss_hot within a few hundredths; resonator2's
+       smaller OTA misses it at the slow corners (README, design targets missed).
    * - D5
      - The -74 dBFS thermal target needed OTAs of about 2.9 mW, past the power budget.
      - serious
@@ -56,9 +60,9 @@ in signoff/pending until it is covered.
      - No plain switch conducts at 0.9 V at ss_cold with 1.62 V of gate drive.
      - serious
      - Bootstrapped IF input switch, LVT transmission gates elsewhere, sized from a switch bench.
-     - switch_ron, run with ``signoff sim`` at each corner (no row binds it, so ``signoff run`` skips
-       it). The impulse bench showed the switches' share of the slow-corner loss, and resonator1
-       now uses tgate_r1. The input branch's third-order term in the model is pending with the model.
+     - switch_ron, run with ``signoff sim`` at each corner and recorded in the switch note (no row
+       binds it, so ``signoff run`` skips it). The switches at vcm and the virtual grounds became
+       boosted NMOS devices (R3). The input branch's third-order term is pending with the model.
    * - D7
      - settle_us against the bias's own final value passed a dead bias, and a late iref was never
        run.
@@ -102,3 +106,97 @@ in signoff/pending until it is covered.
      - Analog configurations for the drawn OTA and resonator1, with ota_ac and delay_step on the
        extracted netlists.
      - Pending: no layout is drawn yet.
+   * - R3
+     - The slow-corner loss was put on the OTA from a wrong gm. Ideal vcm-side switches alone left
+       3.8 % at ss_hot, 1.5 times the OTA current alone 2.8 % at ss_cold (impulse, 2 % row).
+     - serious
+     - Boosted NMOS switches at vcm and the virtual grounds (booster, bswitch_r1, bswitch), and
+       1.5 times the current in resonator1's OTA. The note on the slow-corner switches is corrected.
+     - resonator_impulse at every corner, and resonator_impulse_mismatch over ten seeds at tt.
+   * - R4
+     - The bootstrapped input switch put 2.22 V gate to drain on one device at ff_cold with the
+       input at 1.15 V.
+     - serious
+     - The bootstrap was mended (input switch stress note).
+     - stress bench (row device_voltage, 1.98 V at most): every device of the input switches and
+       the four boosters over full clocks at both input extremes, in 1.5 FS overload and at power-up
+       in either supply order.
+   * - R5
+     - delay_step and impulse took vcm from an ideal source, drove the DAC plates from ideal
+       sources, and impulse had no source resistance at its inputs.
+     - serious
+     - Both benches use the vcm_divider cell, the real dac driven by a bit through 100 ohm with
+       0.2 ns edges, and 50 ohm at the inputs. In delay_step bit and bitb stay low outside the
+       packet, so the plates rest at vcm.
+     - delay_step and impulse as rebuilt. vcm_accuracy (10 mV) found the boosted switches pulling
+       vcm high, which the divider now holds (vcm note).
+   * - R6
+     - The table above claimed a headroom check, 0.3 % settling and switch_ron coverage that no run
+       gave.
+     - serious
+     - A headroom bench, the settling figures stated where they miss, switch_ron recorded, and this
+       table written to what was run.
+     - ota_headroom at ss_cold; rows D3, D4 and D6 above.
+   * - R7
+     - The chain's trtol=20 had been compared with the default over 15 clocks of power only.
+     - serious
+     - The trtol bench runs resonator1 and resonator2 open at the DAC, with the bits of an ideal
+       loop, once with trtol=20 and once with the default, and compares their outputs at the end of
+       each ph1 over 100 clocks. A closed loop parts at the first differing bit, which came in the
+       first clock.
+     - ``make trtol`` at tt and ff_cold, recorded in the truncation-tolerance note.
+   * - R8
+     - A delay cell with its common-mode loop cut passed both stability rows while its output sat
+       50 mV off vcm.
+     - minor
+     - A row on each cell's output common mode against vcm.
+     - cell_common_mode (20 mV) in delay_step.
+   * - R9
+     - The comparator bench held its input still, while in the loop it moves up to 150 mV within
+       1.5 ns of the latch edge.
+     - minor
+     - A moving-input case in the comparator bench.
+     - comparator_moving_input (5 ns). It misses at every corner: the comparator keeps the old sign
+       for one clock (comparator note). Pending.
+   * - R10
+     - The OTA phase margin fell below 60 deg at cold corners with low capacitance.
+     - minor
+     - Larger compensation, traded against the ss_hot transfer (OTA compensation note).
+     - ota_phase_margin_all at every corner, both OTAs. The drawn OTA reads 58.5 deg at ff_cold
+       (resonator1 configuration, printed only); the schematic meets the row.
+   * - R11
+     - The resonators lost charge at the crossings (sf_cold 4.9 %, ss at 1.98 V and 85 C 4.6 %).
+     - serious
+     - As R3.
+     - Crossed runs recorded in the crossed-corner note.
+   * - R12
+     - Three mutations of measure/ passed all tests: a symmetric Hann window, RMS in place of the
+       mean of abs(I + jQ), and an exclusive band edge.
+     - minor
+     - Known-answer tests for each. measure/worst.py, used only by its tests, was removed.
+     - ``make test`` (measure/tests/test_known_answers.py); each mutation fails at least one test.
+   * - D12
+     - The power table summed to 4.09 mW, over the 4 mW row.
+     - serious
+     - Table rebuilt from the chain's measured split per supply: 3.4 mW at tt.
+     - power at tt (chain.power_mw).
+   * - D13
+     - Boosting to vcm + vddd put 2.12 V (2.34 V in overload) from gate to source at ff_cold.
+     - serious
+     - Lines swing from vcm to about vcm + 0.8 vddd (booster note).
+     - stress bench (device_voltage).
+   * - D14
+     - A booster that refills from vcm pulls vcm 12 to 30 mV low.
+     - minor
+     - The booster's bottom plate is driven from vddd and its line only held at vcm.
+     - vcm_accuracy in delay_step (10 mV).
+   * - D15
+     - A boosted NMOS opens late on its edge, which can eat the 0.3 ns early lead.
+     - minor
+     - The lead is measured at the switch thresholds on the loaded lines.
+     - clock_early_lead in the clockgen bench, with the four boosters and every line's real load.
+   * - D16
+     - The ff_cold chain took 70 of CI's 90 minutes before any layout work.
+     - minor
+     - Each chain is timed and its minutes set from it; CI's runs are recorded.
+     - The chain run-time note and the README.

@@ -14,7 +14,6 @@ from measure.spectrum import (
     spectrum_dbfs,
     tone_dbfs,
 )
-from measure.worst import worst
 
 __all__ = [
     "BANDWIDTH_HZ",
@@ -33,6 +32,5 @@ __all__ = [
     "sndr_db",
     "spectrum_dbfs",
     "tone_dbfs",
-    "worst",
     "write_bit_lines",
 ]

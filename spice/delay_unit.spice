@@ -2,7 +2,7 @@
 * Same phasing as delay_sum with one branch of the feedback capacitor's size, so out = in of the last ph1.
 
 .subckt delay_unit_r1 inp inn outp outn vcm
-+ ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vbn vbnc vbp vbpc vdda vssa
++ ph1 ph1b ph2 ph2b bph1 bph1e bph2 bph2e vbn vbnc vbp vbpc vdda vssa
 
 * input branch, gain 1
 xinswp inp inplp ph1 ph1b vdda vssa tgate_r1
@@ -12,46 +12,38 @@ xcinp sump inplp mim_r1_8
 xcinn sumn inpln mim_r1_8
 
 * summing plates
-xsumvcmp sump vcm ph1e ph1eb vdda vssa tgate_r1
-xsumvcmn sumn vcm ph1e ph1eb vdda vssa tgate_r1
-xsumvgp sump vgp ph2e ph2eb vdda vssa tgate_r1
-xsumvgn sumn vgn ph2e ph2eb vdda vssa tgate_r1
+xsumvcmp sump vcm bph1e vssa bswitch_r1
+xsumvcmn sumn vcm bph1e vssa bswitch_r1
+xsumvgp sump vgp bph2e vssa bswitch_r1
+xsumvgn sumn vgn bph2e vssa bswitch_r1
 
 * c2
 xc2p vgp c2op mim_r1_8
 xc2n vgn c2on mim_r1_8
 xc2outp c2op outp ph2 ph2b vdda vssa tgate_r1
 xc2outn c2on outn ph2 ph2b vdda vssa tgate_r1
-xc2vcmp c2op vcm ph1 ph1b vdda vssa tgate_r1
-xc2vcmn c2on vcm ph1 ph1b vdda vssa tgate_r1
+xc2vcmp c2op vcm bph1 vssa bswitch_r1
+xc2vcmn c2on vcm bph1 vssa bswitch_r1
 
 * c3
 xc3p c3ip c3op mim_r1_8
 xc3n c3in c3on mim_r1_8
-xc3vgp c3ip vgp ph1e ph1eb vdda vssa tgate_r1
-xc3vgn c3in vgn ph1e ph1eb vdda vssa tgate_r1
+xc3vgp c3ip vgp bph1e vssa bswitch_r1
+xc3vgn c3in vgn bph1e vssa bswitch_r1
 xc3outp c3op outp ph1 ph1b vdda vssa tgate_r1
 xc3outn c3on outn ph1 ph1b vdda vssa tgate_r1
-xc3rip c3ip vcm ph2 ph2b vdda vssa tgate_r1
-xc3rin c3in vcm ph2 ph2b vdda vssa tgate_r1
-xc3rop c3op vcm ph2 ph2b vdda vssa tgate_r1
-xc3ron c3on vcm ph2 ph2b vdda vssa tgate_r1
+xc3rip c3ip vcm bph2 vssa bswitch_r1
+xc3rin c3in vcm bph2 vssa bswitch_r1
+xc3rop c3op vcm bph2 vssa bswitch_r1
+xc3ron c3on vcm bph2 vssa bswitch_r1
 
 * amplifier
 xota vgn vgp outp outn cmfb vbn vbnc vbp vbpc vdda vssa ota
 xcmfb outp outn cmfb vcm vbn ph1 ph1b ph2 ph2b vdda vssa cmfb
-
-* wire estimates
-cwvgp vgp vssa 15f
-cwvgn vgn vssa 15f
-cwoutp outp vssa 40f
-cwoutn outn vssa 40f
-cwsump sump vssa 20f
-cwsumn sumn vssa 20f
 .ends
 
 .subckt delay_unit_r2 inp inn outp outn vcm
-+ ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vbn vbnc vbp vbpc vdda vssa
++ ph1 ph1b ph2 ph2b bph1 bph1e bph2 bph2e vbn vbnc vbp vbpc vdda vssa
 
 * input branch, gain 1
 xinswp inp inplp ph1 ph1b vdda vssa tgate
@@ -61,30 +53,30 @@ xcinp sump inplp mim_r2_12
 xcinn sumn inpln mim_r2_12
 
 * summing plates
-xsumvcmp sump vcm ph1e ph1eb vdda vssa tgate
-xsumvcmn sumn vcm ph1e ph1eb vdda vssa tgate
-xsumvgp sump vgp ph2e ph2eb vdda vssa tgate
-xsumvgn sumn vgn ph2e ph2eb vdda vssa tgate
+xsumvcmp sump vcm bph1e vssa bswitch
+xsumvcmn sumn vcm bph1e vssa bswitch
+xsumvgp sump vgp bph2e vssa bswitch
+xsumvgn sumn vgn bph2e vssa bswitch
 
 * c2
 xc2p vgp c2op mim_r2_12
 xc2n vgn c2on mim_r2_12
 xc2outp c2op outp ph2 ph2b vdda vssa tgate
 xc2outn c2on outn ph2 ph2b vdda vssa tgate
-xc2vcmp c2op vcm ph1 ph1b vdda vssa tgate
-xc2vcmn c2on vcm ph1 ph1b vdda vssa tgate
+xc2vcmp c2op vcm bph1 vssa bswitch
+xc2vcmn c2on vcm bph1 vssa bswitch
 
 * c3
 xc3p c3ip c3op mim_r2_12
 xc3n c3in c3on mim_r2_12
-xc3vgp c3ip vgp ph1e ph1eb vdda vssa tgate
-xc3vgn c3in vgn ph1e ph1eb vdda vssa tgate
+xc3vgp c3ip vgp bph1e vssa bswitch
+xc3vgn c3in vgn bph1e vssa bswitch
 xc3outp c3op outp ph1 ph1b vdda vssa tgate
 xc3outn c3on outn ph1 ph1b vdda vssa tgate
-xc3rip c3ip vcm ph2 ph2b vdda vssa tgate
-xc3rin c3in vcm ph2 ph2b vdda vssa tgate
-xc3rop c3op vcm ph2 ph2b vdda vssa tgate
-xc3ron c3on vcm ph2 ph2b vdda vssa tgate
+xc3rip c3ip vcm bph2 vssa bswitch
+xc3rin c3in vcm bph2 vssa bswitch
+xc3rop c3op vcm bph2 vssa bswitch
+xc3ron c3on vcm bph2 vssa bswitch
 
 * amplifier
 xota vgn vgp outp outn cmfb vbn vbnc vbp vbpc vdda vssa ota_small

@@ -2,9 +2,9 @@
 * The return into delay_sum is crossed, which gives the ring's -1.
 
 .subckt resonator1 vinp vinn dacp dacn outp outn vcm
-+ ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vbn vbnc vbp vbpc vdda vssa vddd vssd
++ ph1 ph1b ph2 ph2b bph1 bph1e bph2 bph2e vbn vbnc vbp vbpc vdda vssa vddd vssd
 xsum vinp vinn dacp dacn outn outp sump sumn vcm
-+ ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vbn vbnc vbp vbpc vdda vssa vddd vssd delay_sum_r1
++ ph1 ph1b ph2 ph2b bph1 bph1e bph2 bph2e vbn vbnc vbp vbpc vdda vssa vddd vssd delay_sum_r1
 xunit sump sumn outp outn vcm
-+ ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vbn vbnc vbp vbpc vdda vssa delay_unit_r1
++ ph1 ph1b ph2 ph2b bph1 bph1e bph2 bph2e vbn vbnc vbp vbpc vdda vssa delay_unit_r1
 .ends

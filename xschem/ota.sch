@@ -4,105 +4,85 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=M4 W=336 L=1 nf=42 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=M4 W=504 L=1 nf=63 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -630 0 1 {name=l1 lab=vdda}
 C {devices/lab_pin.sym} -20 -600 0 0 {name=l2 lab=vbp}
 C {devices/lab_pin.sym} 20 -570 0 1 {name=l3 lab=foldn}
 C {devices/lab_pin.sym} 20 -600 0 1 {name=l4 lab=vdda}
-T {42 x 8/1, 210 uA: Vdsat 0.12 V at ss_cold, three times the output resistance of LVT} 90 -620 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -600 0 0 {name=M5 W=336 L=1 nf=42 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {63 x 8/1, 315 uA: Vdsat 0.12 V at ss_cold, three times the output resistance of LVT} 90 -620 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -600 0 0 {name=M5 W=504 L=1 nf=63 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -630 0 1 {name=l5 lab=vdda}
 C {devices/lab_pin.sym} 680 -600 0 0 {name=l6 lab=vbp}
 C {devices/lab_pin.sym} 720 -570 0 1 {name=l7 lab=foldp}
 C {devices/lab_pin.sym} 720 -600 0 1 {name=l8 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=M6 W=110 L=0.5 nf=22 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=M6 W=192 L=0.5 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -430 0 1 {name=l9 lab=foldn}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l10 lab=vbpc}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=l11 lab=outn}
 C {devices/lab_pin.sym} 20 -400 0 1 {name=l12 lab=vdda}
-T {110/0.5: gain 67 dB at ss_hot, the fold node pole sets the phase margin} 90 -420 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -400 0 0 {name=M7 W=110 L=0.5 nf=22 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {192/0.5: low Vdsat leaves M4 and M5 100 mV at ss_cold, +-0.28 V out} 90 -420 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -400 0 0 {name=M7 W=192 L=0.5 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -430 0 1 {name=l13 lab=foldp}
 C {devices/lab_pin.sym} 680 -400 0 0 {name=l14 lab=vbpc}
 C {devices/lab_pin.sym} 720 -370 0 1 {name=l15 lab=outp}
 C {devices/lab_pin.sym} 720 -400 0 1 {name=l16 lab=vdda}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -600 0 0 {name=M1 W=80 L=0.5 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -600 0 0 {name=M1 W=140 L=0.5 nf=28 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -630 0 1 {name=l17 lab=foldn}
 C {devices/lab_pin.sym} 1380 -600 0 0 {name=l18 lab=inp}
 C {devices/lab_pin.sym} 1420 -570 0 1 {name=l19 lab=tail}
 C {devices/lab_pin.sym} 1420 -600 0 1 {name=l20 lab=vssa}
-T {LVT 80/0.5: the tail keeps about 0.1 V over Vdsat at ss_cold} 1490 -620 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -400 0 0 {name=M2 W=80 L=0.5 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {LVT 140/0.5: low Vgs keeps the tail 100 mV over Vdsat at ss_cold} 1490 -620 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -400 0 0 {name=M2 W=140 L=0.5 nf=28 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -430 0 1 {name=l21 lab=foldp}
 C {devices/lab_pin.sym} 1380 -400 0 0 {name=l22 lab=inn}
 C {devices/lab_pin.sym} 1420 -370 0 1 {name=l23 lab=tail}
 C {devices/lab_pin.sym} 1420 -400 0 1 {name=l24 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -200 0 0 {name=M3 W=40 L=1 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -200 0 0 {name=M3 W=60 L=1 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -230 0 1 {name=l25 lab=tail}
 C {devices/lab_pin.sym} 1380 -200 0 0 {name=l26 lab=vbn}
 C {devices/lab_pin.sym} 1420 -170 0 1 {name=l27 lab=vssa}
 C {devices/lab_pin.sym} 1420 -200 0 1 {name=l28 lab=vssa}
-T {200 uA at the bias density, 5 uA per um at L=1} 1490 -220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M8 W=22 L=0.5 nf=11 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {300 uA at the bias density, 5 uA per um at L=1} 1490 -220 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M8 W=33 L=0.5 nf=11 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l29 lab=outn}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l30 lab=vbnc}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l31 lab=sinkn}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l32 lab=vssa}
-T {22/0.5, 5 uA per um like the bias cascode} 90 -220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -200 0 0 {name=M9 W=22 L=0.5 nf=11 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {33/0.5, 5 uA per um like the bias cascode} 90 -220 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -200 0 0 {name=M9 W=33 L=0.5 nf=11 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -230 0 1 {name=l33 lab=outp}
 C {devices/lab_pin.sym} 680 -200 0 0 {name=l34 lab=vbnc}
 C {devices/lab_pin.sym} 720 -170 0 1 {name=l35 lab=sinkp}
 C {devices/lab_pin.sym} 720 -200 0 1 {name=l36 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M10 W=10 L=1 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M10 W=15 L=1 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l37 lab=sinkn}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l38 lab=vbn}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l39 lab=vssa}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l40 lab=vssa}
-T {50 uA from vbn} 90 -20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=M11 W=10 L=1 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {75 uA from vbn} 90 -20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=M11 W=15 L=1 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l41 lab=sinkp}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l42 lab=vbn}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l43 lab=vssa}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l44 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M12 W=12 L=1 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M12 W=18 L=1 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l45 lab=sinkn}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l46 lab=cmfb}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l47 lab=vssa}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l48 lab=vssa}
-T {60 uA steered by the common-mode feedback} 90 180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 200 0 0 {name=M13 W=12 L=1 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {90 uA steered by the common-mode feedback} 90 180 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 200 0 0 {name=M13 W=18 L=1 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 170 0 1 {name=l49 lab=sinkp}
 C {devices/lab_pin.sym} 680 200 0 0 {name=l50 lab=cmfb}
 C {devices/lab_pin.sym} 720 230 0 1 {name=l51 lab=vssa}
 C {devices/lab_pin.sym} 720 200 0 1 {name=l52 lab=vssa}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 50 0 0 {name=C1 model=cap_mim_m3_1 W=7.75 L=7.75 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 50 0 0 {name=C1 model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 20 0 1 {name=l53 lab=outp}
 C {devices/lab_pin.sym} 1400 80 0 1 {name=l54 lab=outn}
-T {0.25 pF across the outputs, in two halves: phase margin 63 degrees with 0.5 pF at ss_hot} 1470 30 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 200 0 0 {name=C2 model=cap_mim_m3_1 W=7.75 L=7.75 MF=1 spiceprefix=X}
+T {0.7 pF across the outputs, in two halves: phase margin 60 degrees with 0.5 pF at ff_cold; more cap slows the ss_hot transfer} 1470 30 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 200 0 0 {name=C2 model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 170 0 1 {name=l55 lab=outn}
 C {devices/lab_pin.sym} 1400 230 0 1 {name=l56 lab=outp}
-C {devices/capa.sym} 0 400 0 0 {name=C3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 370 0 1 {name=l57 lab=foldp}
-C {devices/lab_pin.sym} 0 430 0 1 {name=l58 lab=vssa}
-T {wire estimate} 70 390 0 0 0.25 0.25 {}
-C {devices/capa.sym} 300 400 0 0 {name=C4 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 300 370 0 1 {name=l59 lab=foldn}
-C {devices/lab_pin.sym} 300 430 0 1 {name=l60 lab=vssa}
-T {wire estimate} 370 390 0 0 0.25 0.25 {}
-C {devices/capa.sym} 600 400 0 0 {name=C5 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 600 370 0 1 {name=l61 lab=outp}
-C {devices/lab_pin.sym} 600 430 0 1 {name=l62 lab=vssa}
-T {wire estimate} 670 390 0 0 0.25 0.25 {}
-C {devices/capa.sym} 900 400 0 0 {name=C6 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 900 370 0 1 {name=l63 lab=outn}
-C {devices/lab_pin.sym} 900 430 0 1 {name=l64 lab=vssa}
-T {wire estimate} 970 390 0 0 0.25 0.25 {}
-C {devices/capa.sym} 1200 400 0 0 {name=C7 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1200 370 0 1 {name=l65 lab=tail}
-C {devices/lab_pin.sym} 1200 430 0 1 {name=l66 lab=vssa}
-T {wire estimate} 1270 390 0 0 0.25 0.25 {}
 T {Folded cascode for resonator1, 0.76 mW at tt} -400 -720 0 0 0.35 0.35 {}
 C {devices/ipin.sym} -400 -600 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -400 -570 0 0 {name=p2 lab=inn}

@@ -24,10 +24,19 @@ Fix: resonator1's cells use tgate_r1 (10/0.15 and 25/0.35, about 1 kOhm at 0.9 V
 every switch except the bootstrapped input switch. The impulse error became 1.7 % at tt, 7.4 % at
 ss_hot, 6.9 % at ss_cold and 0.6 % at ff_cold.
 
-## What is left
-At ss the virtual-ground error is now as large as the switch drops. delay_sum's ph2 transfer settles
-with a time constant near 5.2 ns at ss_cold, from the OTA's 1.2 mS into about 1.5 pF a side at a
-feedback factor near 0.34. Meeting the 2 % impulse row at ss needs more OTA bandwidth there or a
-longer transfer window. The resonator_impulse row stays pending with these figures. The loss left
-at ss did not cost the chain its SNDR row: 64.25 dB at ss_hot and 65.41 dB at ss_cold over the
-1024-clock record, against 57.99 dB at tt (that record's SNDR moves by several dB with input phase).
+## Correction: the OTA was not the larger share
+This note first put the loss left at ss on the OTA, from a gm of 1.2 mS for the input pair. The
+operating point gives 2.19 mS at ss_cold, and diagnostic runs at ss_cold split the 6.9 % impulse
+error otherwise: with every switch ideal it fell to 1.1 %, with only the twenty switches at vcm and
+the virtual grounds ideal to 1.6 % (3.8 % at ss_hot), with only the signal-side switches ideal to
+4.8 %, and with 1.5 times the OTA width and current to 2.8 % (2.1 % at ss_hot). Both changes
+together gave 0.65 % at ss_cold and 1.04 % at ss_hot. The gates at vcm and the virtual grounds
+dominate when cold, and the OTA when hot, so neither change alone closes both corners.
+
+## Fix
+The switches at vcm and the virtual grounds are single LVT NMOS devices (bswitch_r1, bswitch) on
+boosted phase lines (booster note), and resonator1's OTA takes 1.5 times its current (OTA
+compensation note). With the stand-in booster of the time the impulse error read 1.23 % at tt,
+2.55 % at ss_hot, 0.90 % at ss_cold and 0.89 % at ff_cold with the OTA's first compensation raised
+to 14 um squares; the ss_hot figure then depended on the compensation, which the OTA compensation
+note follows. The figures of the landed circuit are in the README.
