@@ -32,9 +32,10 @@ cwbph1e bph1e 0 100f
 cwbph2 bph2 0 100f
 cwbph2e bph2e 0 100f
 
-* input: +0.5 V differential during ph1 of clock 30, through 50 ohm
-vinp_src vinps 0 pwl(0 0.9 1500n 0.9 1500.2n 1.15 1526.2n 1.15 1526.4n 0.9)
-vinn_src vinns 0 pwl(0 0.9 1500n 0.9 1500.2n 0.65 1526.2n 0.65 1526.4n 0.9)
+* input: -0.5 V differential during ph1 of clock 30, through 50 ohm. With bit high the DAC packet
+* into resonator1 is -3/8 of 0.5 V, so the input adds to it; +0.5 V would cancel it.
+vinp_src vinps 0 pwl(0 0.9 1500n 0.9 1500.2n 0.65 1526.2n 0.65 1526.4n 0.9)
+vinn_src vinns 0 pwl(0 0.9 1500n 0.9 1500.2n 1.15 1526.2n 1.15 1526.4n 0.9)
 rinp vinps vinp 50
 rinn vinns vinn 50
 
