@@ -53,5 +53,5 @@ build/gds/ota.gds build/gds/resonator1.gds &: layout/resonator1.tcl
 # schematic of resonator1 for LVS, without the wire estimates of its leaf cells (C lines)
 R1_LEAVES := ota ota_small cmfb tgate tgate_r1 bswitch bswitch_r1 input_switch
 build/resonator1.spice: spice/mim_arrays.spice spice/delay_sum.spice spice/delay_unit.spice spice/resonator1.spice $(R1_LEAVES:%=build/xschem/%.spice)
-	cat spice/mim_arrays.spice spice/delay_sum.spice spice/delay_unit.spice spice/resonator1.spice > $@
+	cat spice/mim_arrays.spice spice/delay_sum.spice spice/delay_unit.spice spice/resonator1.spice | grep -v '^cw' > $@
 	for cell in $(R1_LEAVES); do grep -v '^C' build/xschem/$$cell.spice >> $@; done

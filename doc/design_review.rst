@@ -60,8 +60,9 @@ in signoff/pending until it is covered.
      - No plain switch conducts at 0.9 V at ss_cold with 1.62 V of gate drive.
      - serious
      - Bootstrapped IF input switch, LVT transmission gates elsewhere, sized from a switch bench.
-     - switch_ron, run with ``signoff sim`` at each corner and recorded in the switch note (no row
-       binds it, so ``signoff run`` skips it). The switches at vcm and the virtual grounds became
+     - switch_ron, run with ``signoff sim`` and recorded in the switch on-resistance note (no row
+       binds it, so ``signoff run`` skips it). It stops at the slow corners on the reworked input
+       switch (pending). The switches at vcm and the virtual grounds became
        boosted NMOS devices (R3). The input branch's third-order term is pending with the model.
    * - D7
      - settle_us against the bias's own final value passed a dead bias, and a late iref was never
@@ -105,7 +106,9 @@ in signoff/pending until it is covered.
      - serious
      - Analog configurations for the drawn OTA and resonator1, with ota_ac and delay_step on the
        extracted netlists.
-     - Pending: no layout is drawn yet.
+     - signoff/resonator1.toml: DRC, LVS, the three OTA rows on the extracted ota and the two
+       stability rows on the extracted resonator1. The modulator configuration still runs the
+       schematics (pending, extracted_in_modulator).
    * - R3
      - The slow-corner loss was put on the OTA from a wrong gm. Ideal vcm-side switches alone left
        3.8 % at ss_hot, 1.5 times the OTA current alone 2.8 % at ss_cold (impulse, 2 % row).
@@ -117,10 +120,11 @@ in signoff/pending until it is covered.
      - The bootstrapped input switch put 2.22 V gate to drain on one device at ff_cold with the
        input at 1.15 V.
      - serious
-     - The bootstrap was mended (input switch stress note).
-     - stress bench (row device_voltage, 1.98 V at most): every device of the input switches and
-       the four boosters over full clocks at both input extremes, in 1.5 FS overload and at power-up
-       in either supply order.
+     - The bootstrap pulls its gate down into the clock line itself, so no internal node swings past
+       its neighbours (input switch cell).
+     - Pending (device_voltage): a bench that prints every device's worst voltages over full clocks,
+       in overload and at power-up in either supply order is not in the configuration yet, so the
+       mended bootstrap is not yet shown to meet 1.98 V.
    * - R5
      - delay_step and impulse took vcm from an ideal source, drove the DAC plates from ideal
        sources, and impulse had no source resistance at its inputs.
@@ -184,7 +188,9 @@ in signoff/pending until it is covered.
      - Boosting to vcm + vddd put 2.12 V (2.34 V in overload) from gate to source at ff_cold.
      - serious
      - Lines swing from vcm to about vcm + 0.8 vddd (booster note).
-     - stress bench (device_voltage).
+     - The clockgen bench prints each line's high level (2.45 to 2.55 V at ff_cold); a scratch
+       power-up run at ff_cold is in the booster note. The device-voltage bench is pending
+       (device_voltage).
    * - D14
      - A booster that refills from vcm pulls vcm 12 to 30 mV low.
      - minor

@@ -16,37 +16,47 @@ mixes the 1-bit stream to I and Q at fs/4 and decimates each by 25 with a sinc-c
 
 ## Results
 
-Every figure below comes from ngspice on the schematic netlists (no layout is drawn yet), in the
-`signoff run` of this revision's circuits in a fresh clone. The chain at tt gave the same figures
-under `signoff sim signoff/modulator.toml chain --corner tt`. The model and logic rows are not built
-yet and stand in signoff/pending. In the same run both planted bias faults (start-up removed,
-start-up stuck) failed bias_startup, as they must.
+The figures below come from ngspice runs of this revision's circuits, each named in the last column.
+`signoff sim` runs are single benches at one corner; the resonator1 configuration's figures come from
+its whole `signoff run` in a fresh clone. The modulator configuration simulates every cell from its
+schematic with wire estimates; the drawn ota and resonator1 are judged on their extraction in the
+resonator1 configuration only (see signoff/pending, extracted_in_modulator). The whole chain was run
+on this revision at tt only; its other corners, and the model and logic rows, are not reported here.
 
 | Row | Limit | Figure | Source and run |
 |---|---|---|---|
-| function_typical: I/Q level of a -6 dBFS tone at 5.078125 MHz | -7 to -5 dBFS | -6.45 dBFS at tt (sinc-cubed droop 0.41 dB included); -6.80 to -6.47 dBFS at the other corners | schematic, chain |
-| function_corners: in-band SNDR, 1024-clock record | 55 dB | 57.99 dB at tt, 64.25 dB at ss_hot, 65.41 dB at ss_cold, 68.52 dB at ff_cold | schematic, chain at every corner |
-| power | 4 mW at tt | 2.55 mW (2.24 to 2.82 mW at the other corners) | schematic, chain at tt (transient supply and reference currents) |
-| ota_dc_gain | 60 dB | 66.7 dB worst (ota_small at ss_hot); ota 67.4 to 70.6 dB | schematic, ota_ac at every corner |
-| ota_ugf at ss_hot, 0.5 pF | 80 MHz | 216 MHz (ota), 185 MHz (ota_small) | schematic, ota_ac at ss_hot |
-| ota_phase_margin at ss_hot, 0.5 pF | 60 deg | 63.1 deg (ota), 66.9 deg (ota_small) | schematic, ota_ac at ss_hot |
-| dm_stability: delay-cell step overshoot | 10 % | 3.3 % worst (ss_cold), 0.04 % at tt | schematic, delay_step, all four cells |
-| cm_stability: common-mode step overshoot | 10 % | 2.4 % worst (ss_hot), 0 % at tt | schematic, delay_step, all four cells |
-| bias_startup | 5 us | 0.34 us worst (iref with the supply and 20 us late) | schematic, startup at every corner |
-| resonator_impulse (own row) | 2 % | 1.7 % at tt, 0.6 % at ff_cold, 7.4 % at ss_hot, 6.9 % at ss_cold | schematic, impulse at every corner |
+| function_typical: I/Q level of a -6 dBFS tone at 5.078125 MHz | -7 to -5 dBFS | -6.44 dBFS at tt | schematic, `signoff sim` chain at tt, with the vcm divider's first 27 um legs |
+| function_corners: in-band SNDR, 1024-clock record | 55 dB | 63.8 dB at tt | the same chain run |
+| power | 4 mW at tt | 3.37 mW; the 0.9 kOhm vcm divider since adds about 0.06 mW from the references | the same chain run |
+| ota_dc_gain, ota_ugf, ota_phase_margin (drawn ota) | 60 dB, 80 MHz, 60 deg | 66.7 dB worst (ss_hot), 165.7 MHz and 64.6 deg at ss_hot | extracted, resonator1 configuration |
+| dm_stability, cm_stability (drawn resonator1) | 10 % | 0.013 % and 0 % worst | extracted, resonator1 configuration |
+| resonator1 layout | DRC clean, LVS match | 0 errors in Magic and KLayout, 254 devices matched; 239,770 um2, 7.28 pF of wiring (ota 7,353 um2, 1.12 pF) | resonator1 configuration |
+| resonator_impulse (own row) | 2 % | resonator1 1.0 % at tt and 2.0 % at ss_hot; resonator2 2.8 to 10.7 % (missed) | schematic, `signoff sim` impulse |
+| bias_startup | 5 us | 0.54 us worst over the corners and seven crossings | schematic, startup |
+| ota_headroom (own row, ss_cold) | 100 mV | 102.8 mV; 18.8 mV at ss_hot (missed, own row ota_headroom_hot) | schematic, headroom |
+| clock rows (own) | 0.5 to 1.5 ns, 0.3 ns lead, 21 ns window | non-overlap 0.63 to 1.32 ns, lead 0.48 ns worst at the switch thresholds, window 23.7 ns at ss_hot | schematic, clockgen at every corner |
+| comparator_decision, kickback (own) | 5 ns, 2 mV | 1.71 ns, 0.15 mV worst | schematic, comparator at every corner |
+| comparator_moving_input (own) | 5 ns | 51 ns at every corner (missed: decides one clock late) | schematic, comparator |
+| comparator offset over ten seeds (own) | 30 mV, 3 sigma | 10.3 mV (sigma 3.4 mV) | schematic, comparator_offset at tt |
 | peak_sndr, dynamic_range, sfdr, idle_noise_mismatch, model_agreement | see the specification | not built | the model comes later |
 | logic rows (bench, reset test, slack, routing) | 0 failures, 0 unknowns, no negative slack | not built | the logic bench and flow come later |
 
-The chain's spectrum at tt (Hann window over the 1024 clocks, from the `signoff sim` run named above):
+The chain's spectrum at tt from the first transistor loop (Hann window over the 1024 clocks):
 
 ![spectrum at tt](doc/spectrum_tt.png)
 
-The plan's design targets that are missed while their limits hold: the clock generator draws
-0.86 mW at tt against a 0.45 mW target (clockgen bench, 1.5 pF on each phase line), and the OTAs
-draw about 0.75 mW (ota) and 0.32 mW (ota_small) against 0.7 and 0.25 mW (scratch transients of the
-OTAs at tt; no project bench prints them). The worst delay cell settles to 0.25 % in ph2 and 0.34 %
-in ph1 at tt, and to 2.9 % and 1.4 % at the slow corners, against a 0.3 % target (delay_step's
-settle_err_ph2_pct and settle_err_ph1_pct).
+Design targets of the plan that are missed while their limits hold: resonator2's cells settle 0.9 %
+(ph2) and 1.7 % (ph1) short at ss_hot against 0.3 % (delay_step, settle_err_ph2_pct and
+settle_err_ph1_pct); the vcm divider holds vcm within 6.8 mV at tt and 8.4 mV at ss_hot at the end of
+each phase (delay_step, vcm_err_mv). The chain's truncation tolerance misses its own 0.1 % check
+(truncation-tolerance note).
+
+CI misses the specification's 30-minute aim. The first landing's CI took about 75 minutes, of which
+the four chains (1,100 clocks each on 500 MOS and 292 MIM units, 45 to 70 minutes a corner with the
+four in parallel) set the length; the mismatch rows of this revision add ten impulse and ten
+delay_step runs at tt. With the drawn cells extracted in the modulator configuration the tt chain
+had run for 58 CPU minutes, over twice its schematic time, when that run was stopped, so the chain
+must get shorter before they move there.
 
 ## Tools and commands
 
@@ -59,6 +69,8 @@ matplotlib for the tests and plots).
 | Command | What it does |
 |---|---|
 | `make chain` | runs the whole modulator on transistors at typical (-6 dBFS at 5.078125 MHz, 1024 clocks after warm-up, about 35 minutes), prints sndr_db, iq_dbfs and power_mw, and writes doc/spectrum_tt.png |
+| `make layout` | draws ota and resonator1 into build/gds/ and writes resonator1's netlist for LVS |
+| `make trtol` | compares the chain's truncation tolerance with the default at tt and ff_cold |
 | `make test` | runs the measurement and logic tests |
 | `signoff run signoff/modulator.toml` | every bench at every corner, the planted faults, and the verdict |
 
@@ -116,28 +128,56 @@ The feedback factor is 8/22 in resonator1's delay_sum during ph2 and 0.5 in ever
 ph1 hand-over. A cell that settles short keeps part of its old output, which moves the resonator's
 poles as well as shrinking them, so settling matters more here than ring gain.
 
+### Switches
+
+At ss_cold a plain gate has almost no overdrive at 0.9 V, so the switches fall in three groups.
+The IF input switch is bootstrapped. The switches whose terminals sit at vcm or at a virtual ground
+(summing plates to vcm and to the virtual ground, c3 to the virtual ground, the c2 and c3 resets)
+are single LVT NMOS devices whose gates hang on four boosted phase lines. Each line rests at vcm and
+rises to about vcm + 0.8 vddd (2.24 V at ss_hot, 2.45 V at ff_cold on the heavy lines), so an on
+switch sees about 1.3 V of gate drive and an off switch none. One booster a phase (ph1, ph1e, ph2,
+ph2e) drives its line through a MIM capacitor from vddd, and the partner line holds it at vcm between
+boosts. The signal-side switches keep LVT transmission gates.
+
+A boosted NMOS takes its channel charge from vcm when it turns on and returns part of it to the
+other plate, so vcm is held by a divider of about 0.9 kOhm (140 uA from the references) with 10 pF of
+MIM (vcm note).
+
 ### Blocks
 
 | Cell | Contents |
 |---|---|
-| ota | folded cascode, LVT NMOS input pair, 200 uA tail, 110 uA output branches, 0.75 mW at tt |
+| ota | folded cascode for resonator1, LVT NMOS input pair, 300 uA tail, 165 uA output branches, 0.7 pF across the outputs, about 1.1 mW at tt |
 | ota_small | the same topology for resonator2, 80 uA tail, 50 uA branches, 0.32 mW |
 | cmfb | switched-capacitor common-mode feedback, 53 fF sense and 27 fF refresh capacitors |
-| tgate | LVT transmission gate, 4/0.15 and 10/0.35 |
+| tgate, tgate_r1 | LVT transmission gates, 4/0.15 with 10/0.35 and 10/0.15 with 25/0.35 |
+| bswitch, bswitch_r1 | LVT NMOS switches on a boosted line, 4/0.15 and 8/0.15 |
+| booster | one boosted line, 0.9 pF MIM driven from vddd, held at vcm by the partner line |
 | input_switch | bootstrapped NMOS sampling switch for the IF |
 | comparator | preamp, regenerative latch and an output latch that holds bit for a full period |
 | dac | reference switches: an NMOS for vrefn, a PMOS for vrefp, LVT gates for vcm |
 | bias | wide-swing cascode bias from iref with a start-up circuit |
 | clockgen | non-overlapping two-phase generator with early phases, complements and the latch clock |
+| vcm_divider | two 2 um res_high_po legs from vrefp to vrefn and 10 pF of MIM |
 
-vcm is the midpoint of vrefp and vrefn, made by two 27 um res_high_po resistors and 10 pF of MIM.
+### Layout
+
+Resonator1 is drawn by one Magic Tcl script, layout/resonator1.tcl, from the kit's device
+generators. The OTA is its own cell. Its input pair is interdigitated ABBA over BAAB with dummy
+fingers, and every differential pair of devices mirrors about the cell's axis. The two delay cells
+sit side by side, each with its n half mirroring its p half, one row of devices under a channel of
+metal-2 tracks, and each cell's MIM units in one array ringed by shorted dummy units. Only vssa taps
+the substrate; the bootstrapped input switches sit in isolated substrate tied to vssd.
+
+![resonator1](doc/layout_resonator1.png)
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells: ota, ota_small, cmfb, tgate, input_switch, comparator, dac, bias, clockgen |
+| xschem/ | leaf cells: ota, ota_small, cmfb, tgate, tgate_r1, bswitch, bswitch_r1, booster, input_switch, comparator, dac, bias, clockgen, vcm_divider |
 | spice/ | hand-written levels above them: MIM arrays, delay_sum, delay_unit, resonator1, resonator2, modulator |
+| layout/ | the Magic script that draws ota and resonator1, and the plot script |
 | rtl/ | iq_decimator.sv |
 | benches/ | ngspice decks, one a bench, and the Icarus replay bench for the chain's bitstream |
 | measure/ | SNDR, tone and I/Q level measurement (numpy) with its tests |

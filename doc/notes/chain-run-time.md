@@ -24,3 +24,11 @@ In the `signoff run` of the same circuits in a fresh clone, with the four corner
 chain gave 57.99 dB at tt, 64.25 dB at ss_hot, 65.41 dB at ss_cold and 68.52 dB at ff_cold, and the
 spec check took 71 minutes in all. tt and the slow corners finished in about 45 minutes, ff_cold in
 about 70. The chain bench has `minutes = 110`, and the chain sets the length of CI.
+
+## With the boosted switches and the drawn cells
+A `signoff sim` of the chain at tt with the boosted switches, on schematics, took 35 minutes of wall
+time and 26 CPU minutes while several other simulations shared the machine. With ota and resonator1
+taken from their C-only extraction in the modulator configuration, the four chains of a whole
+`signoff run` had each used 58 CPU minutes after 83 minutes of wall time, with none finished, when
+that run was stopped. The extraction's coupling capacitors more than double the chain's cost, so the
+modulator configuration keeps the schematics until the chain is shorter.

@@ -9,3 +9,7 @@ switched off the gate.
 
 Not fixed yet, and not checked against the kit's reliability rules. The bootstrap is to be
 revisited with the corner work.
+
+The cell has since been reworked: its gate is pulled down into the clock line itself, which also
+precharges it as the clock rises (comments in the cell). The bench that would show whether every
+device now stays within 1.98 V is not in the configuration yet (device_voltage in signoff/pending).
