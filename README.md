@@ -30,6 +30,7 @@ on this revision at tt only; its other corners, and the model and logic rows, ar
 | power | 4 mW at tt | 3.37 mW; the 0.9 kOhm vcm divider since adds about 0.06 mW from the references | the same chain run |
 | ota_dc_gain, ota_ugf, ota_phase_margin (drawn ota) | 60 dB, 80 MHz, 60 deg | 66.7 dB worst (ss_hot), 165.7 MHz and 64.6 deg at ss_hot | extracted, resonator1 configuration |
 | dm_stability, cm_stability (drawn resonator1) | 10 % | 0.013 % and 0 % worst | extracted, resonator1 configuration |
+| dm_stability, cm_stability (all four cells) | 10 % | 0.002 % worst; cm 3.2 to 3.5 %, but 11.5 % at ff_cold (missed, pending) | schematic, `signoff sim` delay_step at every corner |
 | resonator1 layout | DRC clean, LVS match | 0 errors in Magic and KLayout, 254 devices matched; 239,770 um2, 7.28 pF of wiring (ota 7,353 um2, 1.12 pF) | resonator1 configuration |
 | resonator_impulse (own row) | 2 % | resonator1 1.0 % at tt and 2.0 % at ss_hot; resonator2 2.8 to 10.7 % (missed) | schematic, `signoff sim` impulse |
 | bias_startup | 5 us | 0.54 us worst over the corners and seven crossings | schematic, startup |
