@@ -133,7 +133,8 @@ in signoff/pending until it is covered.
        0.2 ns edges, and 50 ohm at the inputs. In delay_step bit and bitb stay low outside the
        packet, so the plates rest at vcm.
      - delay_step and impulse as rebuilt. vcm_accuracy (10 mV) found the boosted switches pulling
-       vcm high, which the divider now holds (vcm note).
+       vcm high, which the divider now holds (vcm note). With the real divider cm_stability reads
+       11.5 % at ff_cold, where vcm's own dip falls in the kick's window (pending).
    * - R6
      - The table above claimed a headroom check, 0.3 % settling and switch_ron coverage that no run
        gave.
