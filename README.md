@@ -32,7 +32,7 @@ on this revision at tt only; its other corners, and the model and logic rows, ar
 | dm_stability, cm_stability (drawn resonator1) | 10 % | 0.013 % and 0 % worst | extracted, resonator1 configuration |
 | dm_stability, cm_stability (all four cells) | 10 % | 0.002 % worst; cm 3.2 to 3.5 %, but 11.5 % at ff_cold (missed, pending) | schematic, `signoff sim` delay_step at every corner |
 | resonator1 layout | DRC clean, LVS match | 0 errors in Magic and KLayout, 254 devices matched; 239,770 um2, 7.28 pF of wiring (ota 7,353 um2, 1.12 pF) | resonator1 configuration |
-| resonator_impulse (own row) | 2 % | resonator1 1.0 % at tt and 2.0 % at ss_hot; resonator2 2.8 to 10.7 % (missed) | schematic, `signoff sim` impulse |
+| resonator_impulse (own row) | 2 % | resonator1 1.4 % at tt; resonator2 2.7 % at tt and up to 10.7 % at ss_hot (missed) | schematic, `signoff sim` impulse at tt of this revision; ss_hot from the run with resonator1 extracted |
 | bias_startup | 5 us | 0.54 us worst over the corners and seven crossings | schematic, startup |
 | ota_headroom (own row, ss_cold) | 100 mV | 102.8 mV; 18.8 mV at ss_hot (missed, own row ota_headroom_hot) | schematic, headroom |
 | clock rows (own) | 0.5 to 1.5 ns, 0.3 ns lead, 21 ns window | non-overlap 0.63 to 1.32 ns, lead 0.48 ns worst at the switch thresholds, window 23.7 ns at ss_hot | schematic, clockgen at every corner |
