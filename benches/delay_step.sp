@@ -54,9 +54,9 @@ xres2 r1p r1n dp2 dn2 qp qn r2p r2n vcm
 xcmp qp qn latch latchb bit bitb vbn vdda 0 vddd 0 comparator
 cbit bit 0 50f
 
-* common-mode kick once the common mode has settled: 100 fF from each output of every cell,
-* stepped by 0.3 V at 1802 ns (ph1 of clock 36)
-vkick kick 0 pwl(0 0 1802n 0 1802.2n 0.3)
+* common-mode kick once the common mode has settled and before the packet: 100 fF from each output
+* of every cell, stepped by 0.3 V at 1252 ns (ph1 of clock 25)
+vkick kick 0 pwl(0 0 1252n 0 1252.2n 0.3)
 ck1p kick xres1.sump 100f
 ck1n kick xres1.sumn 100f
 ck2p kick r1p 100f
@@ -184,39 +184,23 @@ while n < 34
   let n = n + 1
 end
 
-* common-mode kick in ph1 of clock 36 and its recovery within that phase
-let worst_cm = 0
+* Rest offset of each cell's common mode against vcm
 let worst_cmoff = 0
 meas tran vcmrest find v(vcm) at=1798n
 let c = 1
 while c < 5
-  unlet pk tr fin
-  meas tran pk max cm$&c from=1802n to=1823n
-  meas tran fin find cm$&c at=1823n
-  meas tran tr min cm$&c from=1804n to=1823n
-  let kick = pk - fin
-  let under = fin - tr
-  let cmo = 0
-  if kick gt 0.005
-    let cmo = (under + abs(under))/(2*kick)
-  end
-  if cmo gt worst_cm
-    let worst_cm = cmo
-  end
-  let cmk = 1000*kick
   unlet cmrest
   meas tran cmrest find cm$&c at=1798n
   let cmf = 1000*(cmrest - vcmrest)
   if abs(cmf) gt worst_cmoff
     let worst_cmoff = abs(cmf)
   end
-  let cmp = 100*cmo
-  echo "cell $&c common mode: kick $&cmk mV, overshoot $&cmp %, offset from vcm $&cmf mV"
+  echo "cell $&c common mode offset from vcm $&cmf mV"
   let c = c + 1
 end
-
 let dm_overshoot_pct = 100*worst_dm
-let cm_overshoot_pct = 100*worst_cm
+let settle_err_ph2_pct = 100*worst_e2
+let settle_err_ph1_pct = 100*worst_e1
 * vcm where it counts: at the end of each phase of clocks 28 to 35, after the switches settle
 let vcm_err_mv = 0
 let n = 28
@@ -235,14 +219,44 @@ while n < 36
   let n = n + 1
 end
 let cm_offset_mv = worst_cmoff
-let settle_err_ph2_pct = 100*worst_e2
-let settle_err_ph1_pct = 100*worst_e1
 echo "dm_overshoot_pct = $&dm_overshoot_pct"
-echo "cm_overshoot_pct = $&cm_overshoot_pct"
 echo "cm_offset_mv = $&cm_offset_mv"
 echo "cell_offset_mv = $&worst_off"
 echo "vcm_err_mv = $&vcm_err_mv"
 echo "settle_err_ph2_pct = $&settle_err_ph2_pct"
 echo "settle_err_ph1_pct = $&settle_err_ph1_pct"
+* The phase edges move vcm and every common mode each clock. Before the packet the loop repeats
+* itself every clock, so clock 24 stands in for clock 25 without the kick, and the difference is the
+* common-mode loop's own response. Clock 23 against clock 24 gives the floor of this comparison.
+linearize cm1 cm2 cm3 cm4
+let worst_cm = 0
+let worst_floor = 0
+let c = 1
+while c < 5
+  let cmv = cm$&c
+  let kicked = cmv[12520,12730] - cmv[12020,12230]
+  let floor = cmv[12020,12230] - cmv[11520,11730]
+  let fin = kicked[210]
+  let kick = vecmax(kicked) - fin
+  let under = fin - vecmin(kicked[20,210])
+  let cmo = 0
+  if kick gt 0.005
+    let cmo = (under + abs(under))/(2*kick)
+  end
+  if cmo gt worst_cm
+    let worst_cm = cmo
+  end
+  if vecmax(abs(floor)) gt worst_floor
+    let worst_floor = vecmax(abs(floor))
+  end
+  let cmk = 1000*kick
+  let cmp = 100*cmo
+  echo "cell $&c common mode: kick $&cmk mV, overshoot $&cmp %"
+  let c = c + 1
+end
+let cm_overshoot_pct = 100*worst_cm
+let floor_mv = 1000*worst_floor
+echo "clock-to-clock common-mode difference before the kick $&floor_mv mV at most"
+echo "cm_overshoot_pct = $&cm_overshoot_pct"
 .endc
 .end

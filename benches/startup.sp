@@ -60,10 +60,10 @@ while case lt cases
   let ratio[1] = 31.5
   let ratio[2] = 31.5
   let ratio[3] = 31.5
-  let ratio[4] = 9
-  let ratio[5] = 9
-  let ratio[6] = 9
-  let ratio[7] = 9
+  let ratio[4] = 12
+  let ratio[5] = 12
+  let ratio[6] = 12
+  let ratio[7] = 12
   let ratio[8] = 0.5
   let settle = 0
   let dead = 0

@@ -24,8 +24,8 @@ vrefcm refcm 0 0.9
 idp1 dp1 0 10u
 idn1 dn1 0 10u
 
-* bootstrapped input switch, clocked so that its boost capacitor charges. About 10 uA
-* flows from out into a resistor returned 0.1 V below the input.
+* bootstrapped input switch, clocked so that its boost capacitor charges. About 100 uA
+* flows from out into a resistor returned 0.1 V below the input, so the drop is some 12 mV.
 xsw swin swout swon swonb vddd 0 input_switch
 vswon swonsrc 0 pulse(0 {vddd} 5n 150p 150p 24.85n 50n)
 vswonb swonbsrc 0 pulse({vddd} 0 5n 150p 150p 24.85n 50n)
@@ -33,7 +33,7 @@ rswon swonsrc swon 200
 rswonb swonbsrc swonb 200
 vsw swin 0 0.9
 vswret swret 0 0.8
-rswret swout swret 10k
+rswret swout swret 1k
 
 * With the default chgtol, ngspice can stop with a too-small timestep at a clock
 * edge after a quiet stretch. A tighter charge tolerance avoids it.
@@ -66,7 +66,9 @@ foreach level 0.65 0.9 1.15
   echo "tgate_r1_ron_ohm = $&tgate_r1_ron"
 end
 
-* input switch near the end of its third on phase
+* Input switch near the end of its third on phase. The default reltol leaves about 1 mV of
+* error at these levels, so it is tightened for the transient.
+option reltol=1e-5
 foreach level 0.65 0.9 1.15
   alter vsw dc=$level
   let ret = $level - 0.1
@@ -76,7 +78,7 @@ foreach level 0.65 0.9 1.15
   let back = v(swout) - v(swret)
   meas tran vdrop find drop at=125n
   meas tran vret find back at=125n
-  let input_switch_ron = vdrop / (vret / 10k)
+  let input_switch_ron = vdrop / (vret / 1k)
   echo "input_switch_ron_ohm = $&input_switch_ron"
 end
 .endc

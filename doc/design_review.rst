@@ -121,10 +121,11 @@ in signoff/pending until it is covered.
        input at 1.15 V.
      - serious
      - The bootstrap pulls its gate down into the clock line itself, so no internal node swings past
-       its neighbours (input switch cell).
-     - Pending (device_voltage): a bench that prints every device's worst voltages over full clocks,
-       in overload and at power-up in either supply order is not in the configuration yet, so the
-       mended bootstrap is not yet shown to meet 1.98 V.
+       its neighbours (input switch cell). M9, which returns the gate to the line, is widened to
+       8/0.15 so the gate follows the line down as ph1 falls.
+     - device_voltage (1.98 V) on the stress bench at ss_cold and ff_cold: 1.880 V at ss_cold,
+       2.062 V at ff_cold, where the clock lines' own edges pass the rails (pending, input-switch
+       stress note). The landed cell read 1.898 V at tt and 1.817 V at ss_hot.
    * - R5
      - delay_step and impulse took vcm from an ideal source, drove the DAC plates from ideal
        sources, and impulse had no source resistance at its inputs.
@@ -133,8 +134,9 @@ in signoff/pending until it is covered.
        0.2 ns edges, and 50 ohm at the inputs. In delay_step bit and bitb stay low outside the
        packet, so the plates rest at vcm.
      - delay_step and impulse as rebuilt. vcm_accuracy (10 mV) found the boosted switches pulling
-       vcm high, which the divider now holds (vcm note). With the real divider cm_stability reads
-       11.5 % at ff_cold, where vcm's own dip falls in the kick's window (pending).
+       vcm high, which the divider now holds (vcm note). With the real divider cm_stability read
+       11.5 % at ff_cold, where vcm's own clocked dip fell in the kick's window. delay_step now
+       kicks in clock 25 and subtracts clock 24, and reads 0 % at ff_cold (common-mode kick note).
    * - R6
      - The table above claimed a headroom check, 0.3 % settling and switch_ron coverage that no run
        gave.
@@ -149,7 +151,9 @@ in signoff/pending until it is covered.
        loop, once with trtol=20 and once with the default, and compares their outputs at the end of
        each ph1 over 100 clocks. A closed loop parts at the first differing bit, which came in the
        first clock.
-     - ``make trtol`` at tt and ff_cold, recorded in the truncation-tolerance note.
+     - ``make trtol`` at tt and ff_cold, recorded in the truncation-tolerance note. Gear
+       integration and device bypass, tried for the ff_cold chain's run time, each differ from the
+       default by more than trtol=20 does (chain run-time note), so the setting stays. Pending.
    * - R8
      - A delay cell with its common-mode loop cut passed both stability rows while its output sat
        50 mV off vcm.
@@ -169,6 +173,8 @@ in signoff/pending until it is covered.
      - Larger compensation, traded against the ss_hot transfer (OTA compensation note).
      - ota_phase_margin_all at every corner, both OTAs. The drawn OTA reads 58.5 deg at ff_cold
        (resonator1 configuration, printed only); the schematic meets the row.
+       ota_phase_margin_crossed adds 1.62 and 1.98 V, -40 and 85 C on each corner's process; the
+       reworked ota_small keeps 59.86 deg on ff at -40 C and 1.62 V (pending).
    * - R11
      - The resonators lost charge at the crossings (sf_cold 4.9 %, ss at 1.98 V and 85 C 4.6 %).
      - serious
@@ -189,9 +195,9 @@ in signoff/pending until it is covered.
      - Boosting to vcm + vddd put 2.12 V (2.34 V in overload) from gate to source at ff_cold.
      - serious
      - Lines swing from vcm to about vcm + 0.8 vddd (booster note).
-     - The clockgen bench prints each line's high level (2.45 to 2.55 V at ff_cold); a scratch
-       power-up run at ff_cold is in the booster note. The device-voltage bench is pending
-       (device_voltage).
+     - The clockgen bench prints each line's high level (2.45 to 2.55 V at ff_cold). The stress
+       bench reads M5 at 1.68 V at most, but the boosters' input inverters at 2.046 to 2.062 V at
+       ff_cold, from the phase lines' edges (device_voltage, pending).
    * - D14
      - A booster that refills from vcm pulls vcm 12 to 30 mV low.
      - minor

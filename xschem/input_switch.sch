@@ -15,8 +15,8 @@ T {passes top to the gate} 490 520 0 0 0.20 0.20 {}
 T {PMOS on onb, whose falling edge couples ctl down as the switch closes} 950 520 0 0 0.20 0.20 {}
 T {regular Vt: with the gate pulled to on, ctl cannot stay low} 1410 520 0 0 0.20 0.20 {}
 T {holds ctl at top through the closing edge, weaker than M6 and M7} 1870 520 0 0 0.20 0.20 {}
-T {gate to on: vds stays below vin + vddd - Vt, 1.92 V at ss_cold} 30 760 0 0 0.20 0.20 {}
-T {13 fF keeps ctl below vddd when the gate edge couples in} 490 760 0 0 0.20 0.20 {}
+T {gate to on, wide so the gate follows on down and vds stays under 1.98 V at ss_cold} 30 760 0 0 0.20 0.20 {}
+T {13 fF steadies ctl as the gate edge couples in, though ctl still peaks 2 % over vddd} 490 760 0 0 0.20 0.20 {}
 T {wire estimate} 20 1000 0 0 0.20 0.20 {}
 T {wire estimate} 480 1000 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W=8 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -62,7 +62,7 @@ C {devices/lab_pin.sym} 1860 450 0 1 {name=l31 lab=top}
 C {devices/lab_pin.sym} 1860 510 0 1 {name=l32 lab=ctl}
 C {devices/lab_pin.sym} 1820 480 0 0 {name=l33 lab=gate}
 C {devices/lab_pin.sym} 1860 480 0 1 {name=l34 lab=top}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 720 0 0 {name=M9 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 720 0 0 {name=M9 W=8 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 690 0 1 {name=l35 lab=gate}
 C {devices/lab_pin.sym} 20 750 0 1 {name=l36 lab=on}
 C {devices/lab_pin.sym} -20 720 0 0 {name=l37 lab=vddd}

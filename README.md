@@ -26,18 +26,22 @@ on this revision at tt only; its other corners, and the model and logic rows, ar
 | Row | Limit | Figure | Source and run |
 |---|---|---|---|
 | function_typical: I/Q level of a -6 dBFS tone at 5.078125 MHz | -7 to -5 dBFS | -6.44 dBFS at tt | schematic, `signoff sim` chain at tt, with the vcm divider's first 27 um legs |
-| function_corners: in-band SNDR, 1024-clock record | 55 dB | 63.8 dB at tt | the same chain run |
-| power | 4 mW at tt | 3.37 mW; the 0.9 kOhm vcm divider since adds about 0.06 mW from the references | the same chain run |
+| function_corners: in-band SNDR, 1024-clock record | 55 dB | 63.8 dB at tt; ff_cold does not finish within CI (pending, chain run-time note) | the same chain run |
+| power | 4 mW at tt | 3.37 mW; since then the 0.9 kOhm vcm divider adds about 0.06 mW and the reworked ota_small about 0.22 mW (operating points, not a chain run) | the same chain run |
 | ota_dc_gain, ota_ugf, ota_phase_margin (drawn ota) | 60 dB, 80 MHz, 60 deg | 66.7 dB worst (ss_hot), 165.7 MHz and 64.6 deg at ss_hot | extracted, resonator1 configuration |
 | dm_stability, cm_stability (drawn resonator1) | 10 % | 0.013 % and 0 % worst | extracted, resonator1 configuration |
-| dm_stability, cm_stability (all four cells) | 10 % | 0.002 % worst; cm 3.2 to 3.5 %, but 11.5 % at ff_cold (missed, pending) | schematic, `signoff sim` delay_step at every corner |
-| resonator1 layout | DRC clean, LVS match | 0 errors in Magic and KLayout, 254 devices matched; 239,770 um2, 7.28 pF of wiring (ota 7,353 um2, 1.12 pF) | resonator1 configuration |
-| resonator_impulse (own row) | 2 % | resonator1 1.4 % at tt; resonator2 2.7 % at tt and up to 10.7 % at ss_hot (missed) | schematic, `signoff sim` impulse at tt of this revision; ss_hot from the run with resonator1 extracted |
-| bias_startup | 5 us | 0.54 us worst over the corners and seven crossings | schematic, startup |
+| dm_stability, cm_stability (all four cells) | 10 % | 0.002 % worst; cm 0 % at ff_cold against the clock before the kick | schematic, `signoff sim` delay_step at every corner (cm at ff_cold) |
+| resonator1 layout | DRC clean, LVS match | 0 errors, 254 devices and 23 ports matched, 240,219 um2 with the input switch's M9 widened; 7.28 pF of wiring and ota 7,353 um2, 1.12 pF before that change | resonator1 configuration (`--only lvs,drc` after the change) |
+| device_voltage (own, ss_cold and ff_cold) | 1.98 V | 1.880 V at ss_cold; 2.062 V at ff_cold (missed: the clock lines pass the rails at their edges) | schematic, `signoff sim` stress |
+| resonator_impulse (own row) | 2 % | resonator2 1.45, 1.81, 1.06 and 1.38 % at tt, ss_hot, ss_cold and ff_cold; resonator1 1.41 % at tt but 2.64 % at ss_hot (missed) | schematic, `signoff sim` impulse at each corner |
+| bias_startup, bias_startup_crossed (own) | 5 us | 0.51 us worst over the corners and 1.62 and 1.98 V, -40 and 85 C on each | schematic, `signoff sim` startup at each corner |
 | ota_headroom (own row, ss_cold) | 100 mV | 102.8 mV; 18.8 mV at ss_hot (missed, own row ota_headroom_hot) | schematic, headroom |
 | clock rows (own) | 0.5 to 1.5 ns, 0.3 ns lead, 21 ns window | non-overlap 0.63 to 1.32 ns, lead 0.48 ns worst at the switch thresholds, window 23.7 ns at ss_hot | schematic, clockgen at every corner |
 | comparator_decision, kickback (own) | 5 ns, 2 mV | 1.71 ns, 0.15 mV worst | schematic, comparator at every corner |
 | comparator_moving_input (own) | 5 ns | 51 ns at every corner (missed: decides one clock late) | schematic, comparator |
+| comparator_decision_crossed (own) | 5 ns | 9.0 ns on ss at -40 C with vdda 1.98 V over vddd 1.62 V (missed) | schematic, `signoff sim` comparator at ss_hot |
+| ota_phase_margin_crossed (own) | 60 deg | 59.86 deg, ota_small on ff at -40 C and 1.62 V (missed) | schematic, `signoff sim` ota_ac at tt, ss_hot and ff_cold |
+| resonator_impulse_mismatch (own, ten seeds at tt) | 2 % | 1.56 % worst | schematic, `signoff sim` impulse with ten samples |
 | comparator offset over ten seeds (own) | 30 mV, 3 sigma | 10.3 mV (sigma 3.4 mV) | schematic, comparator_offset at tt |
 | peak_sndr, dynamic_range, sfdr, idle_noise_mismatch, model_agreement | see the specification | not built | the model comes later |
 | logic rows (bench, reset test, slack, routing) | 0 failures, 0 unknowns, no negative slack | not built | the logic bench and flow come later |
@@ -46,18 +50,19 @@ The chain's spectrum at tt from the first transistor loop (Hann window over the 
 
 ![spectrum at tt](doc/spectrum_tt.png)
 
-Design targets of the plan that are missed while their limits hold: resonator2's cells settle 0.9 %
-(ph2) and 1.7 % (ph1) short at ss_hot against 0.3 % (delay_step, settle_err_ph2_pct and
-settle_err_ph1_pct); the vcm divider holds vcm within 6.8 mV at tt and 8.4 mV at ss_hot at the end of
-each phase (delay_step, vcm_err_mv). The chain's truncation tolerance misses its own 0.1 % check
+Design targets of the plan that are missed while their limits hold: the power target of 3.4 mW,
+which the reworked ota_small passes by about 0.2 mW (resonator2 settling note); the vcm divider holds
+vcm within 6.8 mV at tt and 8.4 mV at ss_hot at the end of each phase (delay_step, vcm_err_mv). With
+that ota_small, resonator2's cells settle within 0.30 % (ph2) and 0.16 % (ph1) at ss_hot against the
+0.3 % target (delay_step). The chain's truncation tolerance misses its own 0.1 % check
 (truncation-tolerance note).
 
-CI misses the specification's 30-minute aim. The first landing's CI took about 75 minutes, of which
-the four chains (1,100 clocks each on 500 MOS and 292 MIM units, 45 to 70 minutes a corner with the
-four in parallel) set the length; the mismatch rows of this revision add ten impulse and ten
-delay_step runs at tt. With the drawn cells extracted in the modulator configuration the tt chain
-had run for 58 CPU minutes, over twice its schematic time, when that run was stopped, so the chain
-must get shorter before they move there.
+CI misses the specification's 30-minute aim. The four chains (1,100 clocks each on about 470 MOS and
+300 MIM units) set its length. At tt and the slow corners a chain takes 40 to 60 minutes of one core;
+at ff_cold it takes about 114 minutes even on an idle machine, so its bench stops at 100 minutes and
+function_corners stays pending for ff_cold (chain run-time note). With the drawn cells extracted in
+the modulator configuration the tt chain had run for 58 CPU minutes, over twice its schematic time,
+when that run was stopped, so the chain must get shorter before they move there.
 
 ## Tools and commands
 

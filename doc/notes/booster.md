@@ -52,14 +52,16 @@ and its peak in the scratch run below is 2.58 V, 1.69 V above vcm, so its switch
 1.69 V from gate to source. The 0.14 V kick of the virtual ground at the start of ph2 lands on this
 line's switches and takes them to about 1.83 V, which leaves 0.15 V for overload. M5 sees the same
 1.69 V from gate to source while it holds, and from drain to source while its own line is boosted.
-The inverters and bot stay within vddd. The line's drains (M5) sit up to 2.58 V above the substrate,
-which the kit's junction rating covers.
+The line's drains (M5) sit up to 2.58 V above the substrate, which the kit's junction rating covers.
+The inverters do not stay within 1.98 V at ff_cold: the stress bench reads 2.046 to 2.062 V on their
+first stage (M1, gate to source), because the early phase lines that drive them swing past vddd and
+below ground at their edges (input-switch stress note). M5 reads at most 1.68 V there.
 
 These peaks come from a scratch transient at ff_cold (clock generator, boosters and the bswitch
 loads only, not a project bench) with vddd ramped over 10 us and the lines starting at 0 V. Over the
 ramp and the microsecond after it, no line came more than 1.69 V from vcm or more than 1.68 V from
 its partner, the lowest line voltage was -0.02 V, and vcm dipped to 0.85 V while the holds lifted
-the lines from 0 V. The device-voltage bench covers the bootstrap and overload cases.
+the lines from 0 V. The stress bench (device_voltage) covers the clocked, overload and power-up cases.
 
 ## Timing at the switch thresholds
 

@@ -32,3 +32,50 @@ taken from their C-only extraction in the modulator configuration, the four chai
 `signoff run` had each used 58 CPU minutes after 83 minutes of wall time, with none finished, when
 that run was stopped. The extraction's coupling capacitors more than double the chain's cost, so the
 modulator configuration keeps the schematics until the chain is shorter.
+
+## ff_cold with the boosted switches
+In the CI run of the schematics with the boosted switches, the ff_cold chain had not finished after
+its 110-minute limit, while tt, ss_hot and ss_cold finished. A `signoff sim` of the chain at ff_cold
+on an otherwise idle machine, cut to 106 clocks, took 660 s (6.2 s a clock), so the full 1,100
+clocks need about 114 minutes of one core even with nothing else running.
+
+The same 25-clock record (the chain deck cut at 1.255 us, run by hand with the configuration's
+options) was repeated with one change at a time. Iterations are ngspice's count for the transient,
+which the run time follows when the machine's load is the same.
+
+| Run (25 clocks) | Iterations | Time points | Rejected |
+|---|---|---|---|
+| ff_cold, trap, trtol=20 (the chain's setting) | 45,425 | 3,702 | 704 |
+| tt, the same | 12,558 | 2,202 | 249 |
+| ss_hot, the same | 12,149 | 2,266 | 288 |
+| ss_cold, the same | 16,002 | 2,304 | 280 |
+| ff_cold, largest step 1, 0.5 and 0.25 ns | 47,110, 50,246, 56,208 | 4,437 to 7,630 | about 680 |
+| ff_cold, itl4 = 30 or 100 | 45,425 | 3,702 | 704 |
+| ff_cold, gmin = 1e-10 | 46,274 | 3,717 | 692 |
+| ff_cold, clock source edges 1 ns | 51,857 | 3,524 | 668 |
+| ff_cold, gear, trtol=7 | 37,711 | 8,420 | 2,399 |
+| ff_cold, device bypass | 45,014 (1.25 times less time) | 3,651 | 680 |
+
+A step-by-step count after 1 us at ff_cold put most of the cost in a few time points right after
+each clock edge (0.1 to 1.9 ns after it), each taking about 110 iterations, while the points between
+edges took 3 to 9. Diagnostic copies that replaced one block at a time by an ideal element (the
+four boosters, the input switches, the boosted NMOS switches, the transmission gates, the vcm
+divider, the comparator) all stayed between 44,400 and 49,000 iterations, so none of those blocks
+alone causes it. The clock generator alone with 1 pF on each line takes 16,213 iterations at ff_cold
+and 13,942 at tt, so its own edges do not explain the factor of 3.6 between ff_cold and tt either.
+The OTAs, their common-mode feedback and the DAC were not replaced. Temperature is what moves it: the same
+record with the ff models at 27 C takes 13,880 iterations, and tt at -40 C takes 30,806.
+
+Neither faster setting keeps the chain's accuracy. The open-loop comparison of the truncation-tolerance
+note, against trap at trtol=7 at tt, gives these per-clock errors (median and largest, in percent of
+full scale, resonator1 then resonator2):
+
+| Setting | resonator1 | resonator2 |
+|---|---|---|
+| device bypass, trtol=7 | 0.10 and 0.91 % | 0.50 and 4.6 % |
+| gear, trtol=7 | 0.79 and 4.8 % | 1.85 and 5.5 % |
+| gear, bypass, trtol=20 | 1.8 and 9.4 % | 2.8 and 13.1 % |
+
+The chain keeps trap with trtol=20. Its bench limit is 100 minutes, so that tt, ss_hot and ss_cold
+finish inside CI's two hours, and function_corners stays in signoff/pending for ff_cold until the
+cause of the extra iterations is found.

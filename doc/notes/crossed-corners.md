@@ -46,3 +46,19 @@ row ota_headroom_hot (ss_hot), pending.
 The impulse figures at the crossings follow those at the locked corners: with resonator1 drawn, its
 extraction's 7.3 pF of wiring slows its cells, and resonator2's smaller OTA misses the 2 % row on its
 own (README). They are listed under resonator_impulse in signoff/pending.
+
+## Rows with supply and temperature crossed
+Three rows of the project's own now run supply and temperature crossed against each locked corner's
+process, R and C (`at = {vdd = [1.62, 1.98], temp = [-40, 85]}`, 16 runs each). `at` moves vdda
+only, so vddd keeps its corner's value and split supplies are among the runs.
+
+| Row | Worst run | Figure | Verdict |
+|---|---|---|---|
+| ota_phase_margin_crossed | ff at -40 C, 1.62 V (ota_small) | 59.86 deg; 59.89 deg on tt there, 60.18 deg on ss | missed, pending |
+| bias_startup_crossed | ff at 85 C, 1.98 V | 0.51 us | met |
+| comparator_decision_crossed | ss at -40 C, vdda 1.98 V, vddd 1.62 V | 9.0 ns (4.3 ns at 85 C, 1.4 to 1.7 ns with vdda at 1.62 V) | missed, pending |
+
+These come from `signoff sim` of ota_ac at tt, ss_hot and ff_cold, startup at all four corners and
+comparator at ss_hot and ss_cold, with the rows in the configuration. With vdda above vddd the
+preamp's output common mode rises with vdda while the latch's PMOS pair runs from vddd, so the pair
+starts nearly off and the decision slows.

@@ -11,5 +11,10 @@ Not fixed yet, and not checked against the kit's reliability rules. The bootstra
 revisited with the corner work.
 
 The cell has since been reworked: its gate is pulled down into the clock line itself, which also
-precharges it as the clock rises (comments in the cell). The bench that would show whether every
-device now stays within 1.98 V is not in the configuration yet (device_voltage in signoff/pending).
+precharges it as the clock rises (comments in the cell). benches/stress.sp now gives every
+device's voltages, though it is not a bench of the configuration yet (device_voltage in
+signoff/pending). On the reworked cell ctl peaks at the closing edge, not the opening one: in a
+scratch transient at ff_cold with the input at 1.275 V it reached 2.018 V about 0.1 ns after ph1
+began to rise, while M8 still tied it to the top plate and the top plate rose past vddd. M9 saw up
+to 1.976 V from drain to source at ss_cold in the stress bench, and has since been widened. The
+figures are in the input-switch stress note.

@@ -13,8 +13,12 @@ No row binds it, so `signoff run` skips it; these are `signoff sim signoff/modul
 | dac, vrefp | 691 | 556 | 737 |
 | dac, vcm | 422 | 219 | 1043 |
 
-At ss_hot and ss_cold the run with the reworked bootstrap stops with a time step too small, so the
-ss_cold column was taken with the first loop's bootstrap in place of it (the other switches are the
-same cells). That failure is listed in signoff/pending (switch_ron_slow). The boosted NMOS switches
+At ss_hot and ss_cold the bench first stopped with a time step too small. The cause was the bench:
+its 10 uA test current dropped about 1.2 mV across the switch, no more than the simulator's own
+error. It now draws 100 uA with reltol at 1e-5 for the transient, and runs at every corner. With it
+the input switch (M9 widened to 8/0.15) reads 121 to 124 ohm at tt, 172 to 180 ohm at ss_hot, 120 to
+124 ohm at ss_cold and 88 to 89 ohm at ff_cold (input-switch stress note). The ss_cold column of the
+other switches above still comes from the earlier bench.
+The boosted NMOS switches
 (bswitch_r1, bswitch) are not in this bench, because their gate level comes from the booster; their
 line levels are in the booster note.
