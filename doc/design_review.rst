@@ -190,7 +190,8 @@ in signoff/pending until it is covered.
      - The power table summed to 4.09 mW, over the 4 mW row.
      - serious
      - Table rebuilt from the chain's measured split per supply: 3.4 mW at tt.
-     - power at tt (chain.power_mw).
+     - power at tt (chain.power_mw): 3.57 mW in a clean-clone CI run, after ota_small took 0.22 mW
+       more for resonator2's settling, so the 3.4 mW target is missed while the 4 mW row holds.
    * - D13
      - Boosting to vcm + vddd put 2.12 V (2.34 V in overload) from gate to source at ff_cold.
      - serious

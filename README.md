@@ -20,14 +20,14 @@ The figures below come from ngspice runs of this revision's circuits, each named
 `signoff sim` runs are single benches at one corner; the resonator1 configuration's figures come from
 its whole `signoff run` in a fresh clone. The modulator configuration simulates every cell from its
 schematic with wire estimates; the drawn ota and resonator1 are judged on their extraction in the
-resonator1 configuration only (see signoff/pending, extracted_in_modulator). The whole chain was run
-on this revision at tt only; its other corners, and the model and logic rows, are not reported here.
+resonator1 configuration only (see signoff/pending, extracted_in_modulator). The whole chain ran at
+every corner in a clean-clone run of `.ci/run`; the model and logic rows are not built yet.
 
 | Row | Limit | Figure | Source and run |
 |---|---|---|---|
-| function_typical: I/Q level of a -6 dBFS tone at 5.078125 MHz | -7 to -5 dBFS | -6.44 dBFS at tt | schematic, `signoff sim` chain at tt, with the vcm divider's first 27 um legs |
-| function_corners: in-band SNDR, 1024-clock record | 55 dB | 63.8 dB at tt; ff_cold does not finish within CI (pending, chain run-time note) | the same chain run |
-| power | 4 mW at tt | 3.37 mW; since then the 0.9 kOhm vcm divider adds about 0.06 mW and the reworked ota_small about 0.22 mW (operating points, not a chain run) | the same chain run |
+| function_typical: I/Q level of a -6 dBFS tone at 5.078125 MHz | -7 to -5 dBFS | -6.44 dBFS at tt | schematic, chain in the modulator configuration's `signoff run` (clean clone) |
+| function_corners: in-band SNDR, 1024-clock record | 55 dB | 63.2 dB worst (ss_hot); 63.5 dB at tt, 69.7 dB at ss_cold, 69.3 dB at ff_cold | the same run |
+| power | 4 mW at tt | 3.57 mW (3.19 and 3.13 mW at ss_hot and ss_cold, 3.93 mW at ff_cold) | the same run |
 | ota_dc_gain, ota_ugf, ota_phase_margin (drawn ota) | 60 dB, 80 MHz, 60 deg | 66.7 dB worst (ss_hot), 165.7 MHz and 64.6 deg at ss_hot | extracted, resonator1 configuration |
 | dm_stability, cm_stability (drawn resonator1) | 10 % | 0.013 % and 0 % worst | extracted, resonator1 configuration |
 | dm_stability, cm_stability (all four cells) | 10 % | 0.002 % worst; cm 0 % at ff_cold against the clock before the kick | schematic, `signoff sim` delay_step at every corner (cm at ff_cold) |
@@ -51,18 +51,19 @@ The chain's spectrum at tt from the first transistor loop (Hann window over the 
 ![spectrum at tt](doc/spectrum_tt.png)
 
 Design targets of the plan that are missed while their limits hold: the power target of 3.4 mW,
-which the reworked ota_small passes by about 0.2 mW (resonator2 settling note); the vcm divider holds
+which the modulator passes by 0.17 mW at tt since ota_small was reworked (resonator2 settling note); the vcm divider holds
 vcm within 6.8 mV at tt and 8.4 mV at ss_hot at the end of each phase (delay_step, vcm_err_mv). With
 that ota_small, resonator2's cells settle within 0.30 % (ph2) and 0.16 % (ph1) at ss_hot against the
 0.3 % target (delay_step). The chain's truncation tolerance misses its own 0.1 % check
 (truncation-tolerance note).
 
-CI misses the specification's 30-minute aim. The four chains (1,100 clocks each on about 470 MOS and
-300 MIM units) set its length. At tt and the slow corners a chain takes 40 to 60 minutes of one core;
-at ff_cold it takes about 114 minutes even on an idle machine, so its bench stops at 100 minutes and
-function_corners stays pending for ff_cold (chain run-time note). With the drawn cells extracted in
-the modulator configuration the tt chain had run for 58 CPU minutes, over twice its schematic time,
-when that run was stopped, so the chain must get shorter before they move there.
+CI misses the specification's 30-minute aim by about 40 minutes: a clean-clone run of `.ci/run`
+took 69 minutes on this 8-core machine. The four chains (1,100 clocks each on about 470 MOS and 300
+MIM units) set its length. tt and the slow corners took 26 to 28 minutes each with the other benches
+sharing the machine, and ff_cold took 69 minutes, so the chain's limit is 100 minutes (chain run-time
+note). With the drawn cells extracted in the modulator configuration the tt chain had run for 58 CPU
+minutes, over twice its schematic time, when that run was stopped, so the chain must get shorter
+before they move there.
 
 ## Tools and commands
 
@@ -74,7 +75,7 @@ matplotlib for the tests and plots).
 
 | Command | What it does |
 |---|---|
-| `make chain` | runs the whole modulator on transistors at typical (-6 dBFS at 5.078125 MHz, 1024 clocks after warm-up, about 35 minutes), prints sndr_db, iq_dbfs and power_mw, and writes doc/spectrum_tt.png |
+| `make chain` | runs the whole modulator on transistors at typical (-6 dBFS at 5.078125 MHz, 1024 clocks after warm-up, about 28 minutes), prints sndr_db, iq_dbfs and power_mw, and writes doc/spectrum_tt.png |
 | `make layout` | draws ota and resonator1 into build/gds/ and writes resonator1's netlist for LVS |
 | `make trtol` | compares the chain's truncation tolerance with the default at tt and ff_cold |
 | `make test` | runs the measurement and logic tests |

@@ -36,11 +36,24 @@ modulator configuration keeps the schematics until the chain is shorter.
 ## ff_cold with the boosted switches
 In the CI run of the schematics with the boosted switches, the ff_cold chain had not finished after
 its 110-minute limit, while tt, ss_hot and ss_cold finished. A `signoff sim` of the chain at ff_cold
-on an otherwise idle machine, cut to 106 clocks, took 660 s (6.2 s a clock), so the full 1,100
-clocks need about 114 minutes of one core even with nothing else running.
+on an otherwise idle machine, cut to 106 clocks, took 660 s (6.2 s a clock), which pointed to about
+114 minutes for the full 1,100 clocks. That did not hold for the whole record. With the next revision (ota_small reworked and the input switch's M9 widened), a
+clean-clone run of `.ci/run` finished the four chains in these times, with up to ten simulations
+sharing the machine for the first 35 minutes:
 
-The same 25-clock record (the chain deck cut at 1.255 us, run by hand with the configuration's
-options) was repeated with one change at a time. Iterations are ngspice's count for the transient,
+| Corner | Chain time | sndr_db | power_mw |
+|---|---|---|---|
+| tt | 27.8 min | 63.53 | 3.57 |
+| ss_hot | 25.8 min | 63.16 | 3.19 |
+| ss_cold | 27.3 min | 69.72 | 3.13 |
+| ff_cold | 68.6 min | 69.32 | 3.93 |
+
+The whole `.ci/run` took 69 minutes, 3.7 s a clock for the ff_cold chain. Whether the first clocks
+cost more than the later ones or the two cell changes made the difference was not run apart.
+
+The runs below, on the cells of the revision before (old ota_small and input switch), repeat the
+same 25-clock record (the chain deck cut at 1.255 us, run by hand with the configuration's options)
+with one change at a time. Iterations are ngspice's count for the transient,
 which the run time follows when the machine's load is the same.
 
 | Run (25 clocks) | Iterations | Time points | Rejected |
@@ -66,6 +79,15 @@ and 13,942 at tt, so its own edges do not explain the factor of 3.6 between ff_c
 The OTAs, their common-mode feedback and the DAC were not replaced. Temperature is what moves it: the same
 record with the ff models at 27 C takes 13,880 iterations, and tt at -40 C takes 30,806.
 
+The clock generator in its place does. With the ten phase lines driven by ideal pulses of 100 ps
+edges and the same non-overlap (0.65 ns) in place of the clock generator, the ff_cold record takes
+19,310 iterations and 379 rejected points, against 45,425 and 704. Its drivers were sized for
+1.5 pF lines, well above the real loads, and the stress bench sees its lines pass the rails by 9 to
+94 mV at their edges at ff_cold (input-switch stress note). Halving the eight line drivers (20/0.15 PMOS and
+6/0.15 NMOS, in a scratch copy) did not help: 43,654 iterations, with the clock rows still met at
+ff_cold and ss_hot. What in the clock generator's own switching costs the extra iterations at -40 C
+is not found yet.
+
 Neither faster setting keeps the chain's accuracy. The open-loop comparison of the truncation-tolerance
 note, against trap at trtol=7 at tt, gives these per-clock errors (median and largest, in percent of
 full scale, resonator1 then resonator2):
@@ -76,6 +98,5 @@ full scale, resonator1 then resonator2):
 | gear, trtol=7 | 0.79 and 4.8 % | 1.85 and 5.5 % |
 | gear, bypass, trtol=20 | 1.8 and 9.4 % | 2.8 and 13.1 % |
 
-The chain keeps trap with trtol=20. Its bench limit is 100 minutes, so that tt, ss_hot and ss_cold
-finish inside CI's two hours, and function_corners stays in signoff/pending for ff_cold until the
-cause of the extra iterations is found.
+The chain keeps trap with trtol=20 and its 100-minute limit, which leaves ff_cold about 30 minutes
+of margin.

@@ -63,7 +63,7 @@ and a small capacitor across the outputs for the margin row.
 The sinks (M8 to M13) and the r2 switches are unchanged. ota_small now draws 239 uA at tt against
 179 uA (M4 and M5 in an operating point at tt), so the two resonator2 OTAs add 120 uA, or about
 0.22 mW from vdda. The whole modulator's 3.37 mW at tt becomes about 3.59 mW, inside the 4 mW limit
-but over the 3.4 mW power target. The chain was not rerun.
+but over the 3.4 mW power target. The chain in a clean-clone CI run then measured 3.57 mW at tt.
 
 Note that the L = 0.75 um sources do not follow the bias cell's 8/1 fingers by W/L. 130/0.75 carries
 120 uA at tt, where W/L alone would give 108 uA.
