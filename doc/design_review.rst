@@ -174,7 +174,8 @@ in signoff/pending until it is covered.
      - ota_phase_margin_all at every corner, both OTAs. The drawn OTA reads 58.5 deg at ff_cold
        (resonator1 configuration, printed only); the schematic meets the row.
        ota_phase_margin_crossed adds 1.62 and 1.98 V, -40 and 85 C on each corner's process; the
-       reworked ota_small keeps 59.86 deg on ff at -40 C and 1.62 V (pending).
+       reworked ota_small read 59.86 deg on ff at -40 C and 1.62 V, and 60.6 deg with its output
+       capacitors at 5.5 um squares.
    * - R11
      - The resonators lost charge at the crossings (sf_cold 4.9 %, ss at 1.98 V and 85 C 4.6 %).
      - serious

@@ -96,11 +96,11 @@ C {devices/capa.sym} 1200 400 0 0 {name=C5 m=1 value=5f footprint=1206 device="c
 C {devices/lab_pin.sym} 1200 370 0 1 {name=l61 lab=tail}
 C {devices/lab_pin.sym} 1200 430 0 1 {name=l62 lab=vssa}
 T {wire estimate} 1270 390 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 50 0 0 {name=C6 model=cap_mim_m3_1 W=5.2 L=5.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 50 0 0 {name=C6 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 20 0 1 {name=l63 lab=outp}
 C {devices/lab_pin.sym} 1400 80 0 1 {name=l64 lab=outn}
-T {two 5.2 um squares across the outputs: 60 deg at ff_cold with 0.5 pF, and more would slow the ss_hot transfer} 1470 30 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 200 0 0 {name=C7 model=cap_mim_m3_1 W=5.2 L=5.2 MF=1 spiceprefix=X}
+T {two 5.5 um squares across the outputs: 60.6 deg at -40 C and 1.62 V with 0.5 pF, and more would slow the ss_hot transfer} 1470 30 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 200 0 0 {name=C7 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 170 0 1 {name=l65 lab=outn}
 C {devices/lab_pin.sym} 1400 230 0 1 {name=l66 lab=outp}
 T {Folded cascode for resonator2, 0.43 mW at tt} -400 -720 0 0 0.35 0.35 {}

@@ -33,15 +33,15 @@ every corner in a clean-clone run of `.ci/run`; the model and logic rows are not
 | dm_stability, cm_stability (all four cells) | 10 % | 0.002 % worst; cm 0 % at ff_cold against the clock before the kick | schematic, `signoff sim` delay_step at every corner (cm at ff_cold) |
 | resonator1 layout | DRC clean, LVS match | 0 errors, 254 devices and 23 ports matched, 240,219 um2 with the input switch's M9 widened; 7.28 pF of wiring and ota 7,353 um2, 1.12 pF before that change | resonator1 configuration (`--only lvs,drc` after the change) |
 | device_voltage (own, ss_cold and ff_cold) | 1.98 V | 1.880 V at ss_cold; 2.062 V at ff_cold (missed: the clock lines pass the rails at their edges) | schematic, `signoff sim` stress |
-| resonator_impulse (own row) | 2 % | resonator2 1.45, 1.81, 1.06 and 1.38 % at tt, ss_hot, ss_cold and ff_cold; resonator1 1.41 % at tt but 2.64 % at ss_hot (missed) | schematic, `signoff sim` impulse at each corner |
+| resonator_impulse (own row) | 2 % | resonator2 1.45, 1.85, 1.05 and 1.43 % at tt, ss_hot, ss_cold and ff_cold; resonator1 1.41 % at tt but 2.64 % at ss_hot (missed) | schematic, `signoff sim` impulse at each corner |
 | bias_startup, bias_startup_crossed (own) | 5 us | 0.51 us worst over the corners and 1.62 and 1.98 V, -40 and 85 C on each | schematic, `signoff sim` startup at each corner |
 | ota_headroom (own row, ss_cold) | 100 mV | 102.8 mV; 18.8 mV at ss_hot (missed, own row ota_headroom_hot) | schematic, headroom |
 | clock rows (own) | 0.5 to 1.5 ns, 0.3 ns lead, 21 ns window | non-overlap 0.63 to 1.32 ns, lead 0.48 ns worst at the switch thresholds, window 23.7 ns at ss_hot | schematic, clockgen at every corner |
 | comparator_decision, kickback (own) | 5 ns, 2 mV | 1.71 ns, 0.15 mV worst | schematic, comparator at every corner |
 | comparator_moving_input (own) | 5 ns | 51 ns at every corner (missed: decides one clock late) | schematic, comparator |
 | comparator_decision_crossed (own) | 5 ns | 9.0 ns on ss at -40 C with vdda 1.98 V over vddd 1.62 V (missed) | schematic, `signoff sim` comparator at ss_hot |
-| ota_phase_margin_crossed (own) | 60 deg | 59.86 deg, ota_small on ff at -40 C and 1.62 V (missed) | schematic, `signoff sim` ota_ac at tt, ss_hot and ff_cold |
-| resonator_impulse_mismatch (own, ten seeds at tt) | 2 % | 1.56 % worst | schematic, `signoff sim` impulse with ten samples |
+| ota_phase_margin_crossed (own) | 60 deg | 60.6 deg, ota_small on ff at -40 C and 1.62 V | schematic, `signoff sim` ota_ac at every corner |
+| resonator_impulse_mismatch (own, ten seeds at tt) | 2 % | 1.58 % worst | schematic, `signoff sim` impulse with ten samples |
 | comparator offset over ten seeds (own) | 30 mV, 3 sigma | 10.3 mV (sigma 3.4 mV) | schematic, comparator_offset at tt |
 | peak_sndr, dynamic_range, sfdr, idle_noise_mismatch, model_agreement | see the specification | not built | the model comes later |
 | logic rows (bench, reset test, slack, routing) | 0 failures, 0 unknowns, no negative slack | not built | the logic bench and flow come later |

@@ -54,7 +54,7 @@ only, so vddd keeps its corner's value and split supplies are among the runs.
 
 | Row | Worst run | Figure | Verdict |
 |---|---|---|---|
-| ota_phase_margin_crossed | ff at -40 C, 1.62 V (ota_small) | 59.86 deg; 59.89 deg on tt there, 60.18 deg on ss | missed, pending |
+| ota_phase_margin_crossed | ff at -40 C, 1.62 V (ota_small) | 59.86 deg; 59.89 deg on tt there, 60.18 deg on ss; 60.6 deg with ota_small's output capacitors at 5.5 um | met after the change |
 | bias_startup_crossed | ff at 85 C, 1.98 V | 0.51 us | met |
 | comparator_decision_crossed | ss at -40 C, vdda 1.98 V, vddd 1.62 V | 9.0 ns (4.3 ns at 85 C, 1.4 to 1.7 ns with vdda at 1.62 V) | missed, pending |
 

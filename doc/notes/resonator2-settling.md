@@ -58,7 +58,7 @@ and a small capacitor across the outputs for the margin row.
 | M3 (tail) | 16/1, 80 uA | 28/1, 140 uA |
 | M4, M5 (PMOS sources) | 144/1, 90 uA | 130/0.75, 120 uA at tt |
 | M6, M7 (PMOS cascodes) | 50/0.5 | 44/0.4 |
-| C6, C7 (MIM across the outputs) | none | 5.2 x 5.2 um each |
+| C6, C7 (MIM across the outputs) | none | 5.5 x 5.5 um each (5.2 um in the runs of the table below) |
 
 The sinks (M8 to M13) and the r2 switches are unchanged. ota_small now draws 239 uA at tt against
 179 uA (M4 and M5 in an operating point at tt), so the two resonator2 OTAs add 120 uA, or about
@@ -140,5 +140,9 @@ The startup bench checks each bias branch against its design ratio to iref, and 
 corner and at 1.62 and 1.98 V, -40 and 85 C on each corner's process (`signoff sim` startup at the
 four corners with the crossing row). The phase margin at the crossings is short: ota_small keeps
 59.86 deg on the ff process at -40 C and 1.62 V and 59.89 deg on tt there (`signoff sim` ota_ac at
-ff_cold and tt), so ota_phase_margin_crossed is listed in signoff/pending. Over ten mismatch samples
-at tt, impulse reads 1.43 to 1.56 % (`signoff sim` impulse with `--samples 10`).
+ff_cold and tt), so the two output capacitors went from 5.2 to 5.5 um squares. ota_ac then reads at least
+60.6 deg over the four corners and their crossings (61.1 deg on ss at -40 C, 60.6 and 60.7 deg on ff
+and tt at -40 C and 1.62 V), and resonator2's impulse 1.45, 1.85, 1.05 and 1.43 % at tt, ss_hot,
+ss_cold and ff_cold (`signoff sim` ota_ac and impulse at each corner). Over ten mismatch samples at
+tt, impulse reads 1.40 to 1.58 % (1.43 to 1.56 % with the 5.2 um squares), from `signoff sim`
+impulse with `--samples 10`.
