@@ -26,8 +26,8 @@ every corner in a clean-clone run of `.ci/run`; the model and logic rows are not
 | Row | Limit | Figure | Source and run |
 |---|---|---|---|
 | function_typical: I/Q level of a -6 dBFS tone at 5.078125 MHz | -7 to -5 dBFS | -6.44 dBFS at tt | schematic, chain in the modulator configuration's `signoff run` (clean clone) |
-| function_corners: in-band SNDR, 1024-clock record | 55 dB | 63.2 dB worst (ss_hot); 63.5 dB at tt, 69.7 dB at ss_cold, 69.3 dB at ff_cold | the same run |
-| power | 4 mW at tt | 3.57 mW (3.19 and 3.13 mW at ss_hot and ss_cold, 3.93 mW at ff_cold) | the same run |
+| function_corners: in-band SNDR, 1024-clock record | 55 dB | 65.1 dB worst (ff_cold); 65.9 dB at tt, 68.0 dB at ss_hot, 73.2 dB at ss_cold | the same run |
+| power | 4 mW at tt | 3.57 mW (3.19 and 3.13 mW at ss_hot and ss_cold) | the same run |
 | ota_dc_gain, ota_ugf, ota_phase_margin (drawn ota) | 60 dB, 80 MHz, 60 deg | 66.7 dB worst (ss_hot), 165.7 MHz and 64.6 deg at ss_hot | extracted, resonator1 configuration |
 | dm_stability, cm_stability (drawn resonator1) | 10 % | 0.013 % and 0 % worst | extracted, resonator1 configuration |
 | dm_stability, cm_stability (all four cells) | 10 % | 0.002 % worst; cm 0 % at ff_cold against the clock before the kick | schematic, `signoff sim` delay_step at every corner (cm at ff_cold) |
@@ -58,9 +58,9 @@ that ota_small, resonator2's cells settle within 0.30 % (ph2) and 0.16 % (ph1) a
 (truncation-tolerance note).
 
 CI misses the specification's 30-minute aim by about 40 minutes: a clean-clone run of `.ci/run`
-took 69 minutes on this 8-core machine. The four chains (1,100 clocks each on about 470 MOS and 300
+took 73 minutes on this 8-core machine. The four chains (1,100 clocks each on about 470 MOS and 300
 MIM units) set its length. tt and the slow corners took 26 to 28 minutes each with the other benches
-sharing the machine, and ff_cold took 69 minutes, so the chain's limit is 100 minutes (chain run-time
+sharing the machine, and ff_cold took 72 minutes, so the chain's limit is 100 minutes (chain run-time
 note). With the drawn cells extracted in the modulator configuration the tt chain had run for 58 CPU
 minutes, over twice its schematic time, when that run was stopped, so the chain must get shorter
 before they move there.

@@ -48,7 +48,10 @@ sharing the machine for the first 35 minutes:
 | ss_cold | 27.3 min | 69.72 | 3.13 |
 | ff_cold | 68.6 min | 69.32 | 3.93 |
 
-The whole `.ci/run` took 69 minutes, 3.7 s a clock for the ff_cold chain. Whether the first clocks
+The whole `.ci/run` took 69 minutes, 3.7 s a clock for the ff_cold chain. A second clean-clone run,
+after ota_small's output capacitors went from 5.2 to 5.5 um squares, took 73 minutes: 28.4, 25.5,
+26.7 and 72.3 minutes for tt, ss_hot, ss_cold and ff_cold, with 65.90, 68.00, 73.18 and 65.07 dB.
+The SNDR of one 1024-clock record moves by several dB with such small changes. Whether the first clocks
 cost more than the later ones or the two cell changes made the difference was not run apart.
 
 The runs below, on the cells of the revision before (old ota_small and input switch), repeat the
