@@ -56,7 +56,8 @@ cbit bit 0 50f
 
 * common-mode kick once the common mode has settled and before the packet: 100 fF from each output
 * of every cell, stepped by 0.3 V at 1252 ns (ph1 of clock 25)
-vkick kick 0 pwl(0 0 1252n 0 1252.2n 0.3)
+.param tkick=1252n
+vkick kick 0 pwl(0 0 {tkick} 0 {tkick+0.2n} 0.3)
 ck1p kick xres1.sump 100f
 ck1n kick xres1.sumn 100f
 ck2p kick r1p 100f
@@ -67,6 +68,7 @@ ck4p kick r2p 100f
 ck4n kick r2n 100f
 
 .csparam half={vddd/2}
+.csparam tkick={tkick}
 .save v(ph1) v(ph1e) v(ph2) v(ph2e) v(vinp) v(vinn) v(dp1) v(dn1) v(dp2) v(dn2)
 .save v(vcm) v(xres1.sump) v(xres1.sumn) v(r1p) v(r1n) v(qp) v(qn) v(r2p) v(r2n)
 .control
@@ -229,16 +231,26 @@ echo "settle_err_ph1_pct = $&settle_err_ph1_pct"
 * itself every clock, so clock 24 stands in for clock 25 without the kick, and the difference is the
 * common-mode loop's own response. Clock 23 against clock 24 gives the floor of this comparison.
 linearize cm1 cm2 cm3 cm4
+let dt = time[1] - time[0]
+let kicked_from = floor(tkick/dt + 0.5)
+let span = floor(21n/dt + 0.5)
+let settled = floor(2n/dt + 0.5)
+let period = floor(50n/dt + 0.5)
+let kicked_to = kicked_from + span
+let before_from = kicked_from - period
+let before_to = kicked_to - period
+let early_from = before_from - period
+let early_to = before_to - period
 let worst_cm = 0
 let worst_floor = 0
 let c = 1
 while c < 5
   let cmv = cm$&c
-  let kicked = cmv[12520,12730] - cmv[12020,12230]
-  let floor = cmv[12020,12230] - cmv[11520,11730]
-  let fin = kicked[210]
+  let kicked = cmv[$&kicked_from,$&kicked_to] - cmv[$&before_from,$&before_to]
+  let drift = cmv[$&before_from,$&before_to] - cmv[$&early_from,$&early_to]
+  let fin = kicked[$&span]
   let kick = vecmax(kicked) - fin
-  let under = fin - vecmin(kicked[20,210])
+  let under = fin - vecmin(kicked[$&settled,$&span])
   let cmo = 0
   if kick gt 0.005
     let cmo = (under + abs(under))/(2*kick)
@@ -246,8 +258,8 @@ while c < 5
   if cmo gt worst_cm
     let worst_cm = cmo
   end
-  if vecmax(abs(floor)) gt worst_floor
-    let worst_floor = vecmax(abs(floor))
+  if vecmax(abs(drift)) gt worst_floor
+    let worst_floor = vecmax(abs(drift))
   end
   let cmk = 1000*kick
   let cmp = 100*cmo

@@ -48,15 +48,17 @@ xres1 vinp vinn dp1 dn1 r1p r1n vcm
 xloadp vcm r1p mim_r2_4
 xloadn vcm r1n mim_r2_4
 
-* common-mode kick once the common mode has settled: 100 fF from each output of both cells,
-* stepped by 0.3 V at 1802 ns (ph1 of clock 36)
-vkick kick 0 pwl(0 0 1802n 0 1802.2n 0.3)
+* common-mode kick once the common mode has settled and before the packet: 100 fF from each output
+* of both cells, stepped by 0.3 V at 1252 ns (ph1 of clock 25)
+.param tkick=1252n
+vkick kick 0 pwl(0 0 {tkick} 0 {tkick+0.2n} 0.3)
 ck1p kick xres1.sump 100f
 ck1n kick xres1.sumn 100f
 ck2p kick r1p 100f
 ck2n kick r1n 100f
 
 .csparam half={vddd/2}
+.csparam tkick={tkick}
 .save v(ph1) v(ph1e) v(ph2) v(ph2e) v(vinp) v(vinn) v(dp1) v(dn1)
 .save v(xres1.sump) v(xres1.sumn) v(r1p) v(r1n)
 .control
@@ -127,17 +129,35 @@ while n < 34
   let n = n + 1
 end
 
-* common-mode kick in ph1 of clock 36 and its recovery within that phase
+* one figure a cell, delay_sum_r1 first
+let c = 0
+while c < 2
+  let dm_overshoot_pct = 100*dm[c]
+  echo "dm_overshoot_pct = $&dm_overshoot_pct"
+  let c = c + 1
+end
+
+* The phase edges move every common mode each clock. Before the packet the loop repeats itself
+* every clock, so clock 24 stands in for clock 25 without the kick, and the difference is the
+* common-mode loop's own response.
+linearize cm1 cm2
+let dt = time[1] - time[0]
+let kicked_from = floor(tkick/dt + 0.5)
+let span = floor(21n/dt + 0.5)
+let settled = floor(2n/dt + 0.5)
+let period = floor(50n/dt + 0.5)
+let kicked_to = kicked_from + span
+let before_from = kicked_from - period
+let before_to = kicked_to - period
 let cmo = vector(2)*0
 let c = 1
 while c < 3
   let ci = c - 1
-  unlet pk tr fin
-  meas tran pk max cm$&c from=1802n to=1823n
-  meas tran fin find cm$&c at=1823n
-  meas tran tr min cm$&c from=1804n to=1823n
-  let kick = pk - fin
-  let under = fin - tr
+  let cmv = cm$&c
+  let kicked = cmv[$&kicked_from,$&kicked_to] - cmv[$&before_from,$&before_to]
+  let fin = kicked[$&span]
+  let kick = vecmax(kicked) - fin
+  let under = fin - vecmin(kicked[$&settled,$&span])
   if kick gt 0.005
     let cmo[ci] = (under + abs(under))/(2*kick)
   end
@@ -149,9 +169,7 @@ end
 * one figure a cell, delay_sum_r1 first
 let c = 0
 while c < 2
-  let dm_overshoot_pct = 100*dm[c]
   let cm_overshoot_pct = 100*cmo[c]
-  echo "dm_overshoot_pct = $&dm_overshoot_pct"
   echo "cm_overshoot_pct = $&cm_overshoot_pct"
   let c = c + 1
 end

@@ -56,10 +56,10 @@ while case lt cases
   let irefend = iref[length(iref)-1]
   let names = 9
   let ratio = vector(9)
-  let ratio[0] = 31.5
-  let ratio[1] = 31.5
-  let ratio[2] = 31.5
-  let ratio[3] = 31.5
+  let ratio[0] = 34
+  let ratio[1] = 34
+  let ratio[2] = 34
+  let ratio[3] = 34
   let ratio[4] = 12
   let ratio[5] = 12
   let ratio[6] = 12

@@ -107,8 +107,8 @@ in signoff/pending until it is covered.
      - Analog configurations for the drawn OTA and resonator1, with ota_ac and delay_step on the
        extracted netlists.
      - signoff/resonator1.toml: DRC, LVS, the three OTA rows on the extracted ota and the two
-       stability rows on the extracted resonator1. The modulator configuration still runs the
-       schematics (pending, extracted_in_modulator).
+       stability rows on the extracted resonator1. The modulator configuration also simulates both
+       cells from their extraction, with each device's fingers merged (chain run-time note).
    * - R3
      - The slow-corner loss was put on the OTA from a wrong gm. Ideal vcm-side switches alone left
        3.8 % at ss_hot, 1.5 times the OTA current alone 2.8 % at ss_cold (impulse, 2 % row).
@@ -165,22 +165,24 @@ in signoff/pending until it is covered.
        1.5 ns of the latch edge.
      - minor
      - A moving-input case in the comparator bench.
-     - comparator_moving_input (5 ns). It misses at every corner: the comparator keeps the old sign
-       for one clock (comparator note). Pending.
+     - comparator_moving_input (5 ns), met at every corner (3.29 ns worst) since the preamp outputs
+       are equalised until the latch edge and the latch starts about 1 ns later (comparator note).
    * - R10
      - The OTA phase margin fell below 60 deg at cold corners with low capacitance.
      - minor
      - Larger compensation, traded against the ss_hot transfer (OTA compensation note).
-     - ota_phase_margin_all at every corner, both OTAs. The drawn OTA reads 58.5 deg at ff_cold
-       (resonator1 configuration, printed only); the schematic meets the row.
+     - ota_phase_margin_all at every corner, both OTAs, on the extracted ota (62.5 deg worst over
+       the corners and crossings since its rework with resistors behind its output capacitors).
        ota_phase_margin_crossed adds 1.62 and 1.98 V, -40 and 85 C on each corner's process; the
        reworked ota_small read 59.86 deg on ff at -40 C and 1.62 V, and 60.6 deg with its output
        capacitors at 5.5 um squares.
    * - R11
      - The resonators lost charge at the crossings (sf_cold 4.9 %, ss at 1.98 V and 85 C 4.6 %).
      - serious
-     - As R3.
-     - Crossed runs recorded in the crossed-corner note.
+     - As R3, and resonator1's ota reworked (resonator1 settling note).
+     - Crossed runs recorded in the crossed-corner note; two impulse misses there (resonator1
+       2.45 % at ss, 85 C, 1.98 V on the ota before its rework; resonator2 2.02 % at ff, 85 C,
+       1.62 V) are listed under resonator_impulse in signoff/pending.
    * - R12
      - Three mutations of measure/ passed all tests: a symmetric Hann window, RMS in place of the
        mean of abs(I + jQ), and an exclusive band edge.
@@ -213,5 +215,7 @@ in signoff/pending until it is covered.
    * - D16
      - The ff_cold chain took 70 of CI's 90 minutes before any layout work.
      - minor
-     - Each chain is timed and its minutes set from it; CI's runs are recorded.
-     - The chain run-time note and the README.
+     - Each chain is timed and its minutes set from it; CI's runs are recorded. The extraction's
+       per-finger devices, which tripled the load time, are merged back (make pex).
+     - The chain run-time note and the README: ff_cold 85 minutes on the extracted cells in a
+       `signoff sim`, within the chain's 100-minute limit.

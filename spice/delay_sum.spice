@@ -56,14 +56,6 @@ xc3ron c3on vcm bph2 vssa bswitch_r1
 * amplifier; side p feeds the inverting input
 xota vgn vgp outp outn cmfb vbn vbnc vbp vbpc vdda vssa ota
 xcmfb outp outn cmfb vcm vbn ph1 ph1b ph2 ph2b vdda vssa cmfb
-
-* wire estimates, dropped from the layout-versus-schematic netlist
-cwvgp vgp vssa 15f
-cwvgn vgn vssa 15f
-cwoutp outp vssa 40f
-cwoutn outn vssa 40f
-cwsump sump vssa 20f
-cwsumn sumn vssa 20f
 .ends
 
 .subckt delay_sum_r2 inp inn dacp dacn ringp ringn outp outn vcm

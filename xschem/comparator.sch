@@ -5,22 +5,30 @@ V {}
 S {}
 E {}
 T {Preamp, PMOS regenerative latch and set-reset output latch} -400 -260 0 0 0.3 0.3 {}
-T {The regenerative stage evaluates while latchb is low and resets while it is high, so the latch input is left open.} -400 -220 0 0 0.3 0.3 {}
+T {While latchb is high the preamp outputs are shorted and the regenerative stage is reset. The short opens at the latch edge and the regenerative stage starts about 1 ns later (tailb, a delay starved from vbn), so every decision starts from the input at the edge with the preamp's gain built up to about 4.} -400 -220 0 0 0.3 0.3 {}
+T {The regenerative stage runs from vdda and vssa like the preamp, which keeps its PMOS pair on when vdda and vddd differ.} -400 -180 0 0 0.3 0.3 {}
 T {2x the vbn unit: 20 uA} 30 40 0 0 0.20 0.20 {}
 T {LVT: tail keeps 90 mV over Vdsat at ss_cold} 470 40 0 0 0.20 0.20 {}
 T {diode load and cross pair: gain about 8} 1350 40 0 0 0.20 0.20 {}
 T {half the diode: gain up, no hysteresis} 2230 40 0 0 0.20 0.20 {}
-T {latch tail, on while latchb is low} 30 520 0 0 0.20 0.20 {}
-T {PMOS pair: preamp output sits at 0.68 V at ss_cold} 470 520 0 0 0.20 0.20 {}
-T {decides 1 mV in 1.7 ns at ss_cold} 1350 520 0 0 0.20 0.20 {}
-T {reset while latchb is high} 910 760 0 0 0.20 0.20 {}
+T {latch tail, on while tailb is low} 30 520 0 0 0.20 0.20 {}
+T {PMOS pair: Vsg equals the preamp load's at any supply split} 470 520 0 0 0.20 0.20 {}
+T {decides 1 mV in 3.3 ns at ss_cold} 1350 520 0 0 0.20 0.20 {}
+T {reset while tailb is high} 910 760 0 0 0.20 0.20 {}
 T {equal loads on both latch outputs} 30 1000 0 0 0.20 0.20 {}
 T {holds bit through the reset} 30 1240 0 0 0.20 0.20 {}
 T {drives the DAC gates and the logic flop} 30 1720 0 0 0.20 0.20 {}
+T {equaliser: W=1 left 7 mV of the old sign at ss_cold, vdda 1.98 V; 4 um leaves 0.15 mV} 1790 1000 0 0 0.20 0.20 {}
+T {p side: with vdda above vddd, pan sits at 1.1 V and the n side is weak} 2230 1000 0 0 0.20 0.20 {}
 T {wire estimate} 20 1960 0 0 0.20 0.20 {}
 T {wire estimate} 460 1960 0 0 0.20 0.20 {}
 T {wire estimate} 900 1960 0 0 0.20 0.20 {}
 T {wire estimate} 1340 1960 0 0 0.20 0.20 {}
+T {tail delay, first inverter} 30 2240 0 0 0.20 0.20 {}
+T {p side twice the n side} 470 2240 0 0 0.20 0.20 {}
+T {fast rise: the reset follows latch falling} 910 2240 0 0 0.20 0.20 {}
+T {switch of the starved pull-down} 1350 2240 0 0 0.20 0.20 {}
+T {5 uA from vbn pulls tailb down over about 1 ns} 1790 2240 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=4 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=ptail}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l2 lab=vssa}
@@ -57,60 +65,60 @@ C {devices/lab_pin.sym} 20 270 0 1 {name=l26 lab=pap}
 C {devices/lab_pin.sym} -20 240 0 0 {name=l27 lab=pan}
 C {devices/lab_pin.sym} 20 240 0 1 {name=l28 lab=vdda}
 C {sky130_fd_pr/pfet_01v8.sym} 0 480 0 0 {name=M8 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 450 0 1 {name=l29 lab=vddd}
+C {devices/lab_pin.sym} 20 450 0 1 {name=l29 lab=vdda}
 C {devices/lab_pin.sym} 20 510 0 1 {name=l30 lab=stail}
-C {devices/lab_pin.sym} -20 480 0 0 {name=l31 lab=latchb}
-C {devices/lab_pin.sym} 20 480 0 1 {name=l32 lab=vddd}
+C {devices/lab_pin.sym} -20 480 0 0 {name=l31 lab=tailb}
+C {devices/lab_pin.sym} 20 480 0 1 {name=l32 lab=vdda}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 480 0 0 {name=M9 W=2 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 460 450 0 1 {name=l33 lab=stail}
 C {devices/lab_pin.sym} 460 510 0 1 {name=l34 lab=xa}
 C {devices/lab_pin.sym} 420 480 0 0 {name=l35 lab=pan}
-C {devices/lab_pin.sym} 460 480 0 1 {name=l36 lab=vddd}
+C {devices/lab_pin.sym} 460 480 0 1 {name=l36 lab=vdda}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 480 0 0 {name=M10 W=2 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 900 450 0 1 {name=l37 lab=stail}
 C {devices/lab_pin.sym} 900 510 0 1 {name=l38 lab=xb}
 C {devices/lab_pin.sym} 860 480 0 0 {name=l39 lab=pap}
-C {devices/lab_pin.sym} 900 480 0 1 {name=l40 lab=vddd}
+C {devices/lab_pin.sym} 900 480 0 1 {name=l40 lab=vdda}
 C {sky130_fd_pr/pfet_01v8.sym} 1320 480 0 0 {name=M11 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1340 450 0 1 {name=l41 lab=xa}
 C {devices/lab_pin.sym} 1340 510 0 1 {name=l42 lab=oa}
 C {devices/lab_pin.sym} 1300 480 0 0 {name=l43 lab=ob}
-C {devices/lab_pin.sym} 1340 480 0 1 {name=l44 lab=vddd}
+C {devices/lab_pin.sym} 1340 480 0 1 {name=l44 lab=vdda}
 C {sky130_fd_pr/pfet_01v8.sym} 1760 480 0 0 {name=M12 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1780 450 0 1 {name=l45 lab=xb}
 C {devices/lab_pin.sym} 1780 510 0 1 {name=l46 lab=ob}
 C {devices/lab_pin.sym} 1740 480 0 0 {name=l47 lab=oa}
-C {devices/lab_pin.sym} 1780 480 0 1 {name=l48 lab=vddd}
+C {devices/lab_pin.sym} 1780 480 0 1 {name=l48 lab=vdda}
 C {sky130_fd_pr/nfet_01v8.sym} 0 720 0 0 {name=M13 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 690 0 1 {name=l49 lab=oa}
-C {devices/lab_pin.sym} 20 750 0 1 {name=l50 lab=vssd}
+C {devices/lab_pin.sym} 20 750 0 1 {name=l50 lab=vssa}
 C {devices/lab_pin.sym} -20 720 0 0 {name=l51 lab=ob}
-C {devices/lab_pin.sym} 20 720 0 1 {name=l52 lab=vssd}
+C {devices/lab_pin.sym} 20 720 0 1 {name=l52 lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 440 720 0 0 {name=M14 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 460 690 0 1 {name=l53 lab=ob}
-C {devices/lab_pin.sym} 460 750 0 1 {name=l54 lab=vssd}
+C {devices/lab_pin.sym} 460 750 0 1 {name=l54 lab=vssa}
 C {devices/lab_pin.sym} 420 720 0 0 {name=l55 lab=oa}
-C {devices/lab_pin.sym} 460 720 0 1 {name=l56 lab=vssd}
+C {devices/lab_pin.sym} 460 720 0 1 {name=l56 lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 880 720 0 0 {name=M15 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 900 690 0 1 {name=l57 lab=oa}
-C {devices/lab_pin.sym} 900 750 0 1 {name=l58 lab=vssd}
-C {devices/lab_pin.sym} 860 720 0 0 {name=l59 lab=latchb}
-C {devices/lab_pin.sym} 900 720 0 1 {name=l60 lab=vssd}
+C {devices/lab_pin.sym} 900 750 0 1 {name=l58 lab=vssa}
+C {devices/lab_pin.sym} 860 720 0 0 {name=l59 lab=tailb}
+C {devices/lab_pin.sym} 900 720 0 1 {name=l60 lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 1320 720 0 0 {name=M16 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1340 690 0 1 {name=l61 lab=ob}
-C {devices/lab_pin.sym} 1340 750 0 1 {name=l62 lab=vssd}
-C {devices/lab_pin.sym} 1300 720 0 0 {name=l63 lab=latchb}
-C {devices/lab_pin.sym} 1340 720 0 1 {name=l64 lab=vssd}
+C {devices/lab_pin.sym} 1340 750 0 1 {name=l62 lab=vssa}
+C {devices/lab_pin.sym} 1300 720 0 0 {name=l63 lab=tailb}
+C {devices/lab_pin.sym} 1340 720 0 1 {name=l64 lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 1760 720 0 0 {name=M17 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1780 690 0 1 {name=l65 lab=xa}
-C {devices/lab_pin.sym} 1780 750 0 1 {name=l66 lab=vssd}
-C {devices/lab_pin.sym} 1740 720 0 0 {name=l67 lab=latchb}
-C {devices/lab_pin.sym} 1780 720 0 1 {name=l68 lab=vssd}
+C {devices/lab_pin.sym} 1780 750 0 1 {name=l66 lab=vssa}
+C {devices/lab_pin.sym} 1740 720 0 0 {name=l67 lab=tailb}
+C {devices/lab_pin.sym} 1780 720 0 1 {name=l68 lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 720 0 0 {name=M18 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 690 0 1 {name=l69 lab=xb}
-C {devices/lab_pin.sym} 2220 750 0 1 {name=l70 lab=vssd}
-C {devices/lab_pin.sym} 2180 720 0 0 {name=l71 lab=latchb}
-C {devices/lab_pin.sym} 2220 720 0 1 {name=l72 lab=vssd}
+C {devices/lab_pin.sym} 2220 750 0 1 {name=l70 lab=vssa}
+C {devices/lab_pin.sym} 2180 720 0 0 {name=l71 lab=tailb}
+C {devices/lab_pin.sym} 2220 720 0 1 {name=l72 lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 0 960 0 0 {name=xb1n W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 930 0 1 {name=l73 lab=oab}
 C {devices/lab_pin.sym} 20 990 0 1 {name=l74 lab=vssd}
@@ -131,6 +139,16 @@ C {devices/lab_pin.sym} 1340 930 0 1 {name=l85 lab=vddd}
 C {devices/lab_pin.sym} 1340 990 0 1 {name=l86 lab=obb}
 C {devices/lab_pin.sym} 1300 960 0 0 {name=l87 lab=ob}
 C {devices/lab_pin.sym} 1340 960 0 1 {name=l88 lab=vddd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1760 960 0 0 {name=M19 W=4 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1780 930 0 1 {name=l145 lab=pan}
+C {devices/lab_pin.sym} 1780 990 0 1 {name=l146 lab=pap}
+C {devices/lab_pin.sym} 1740 960 0 0 {name=l147 lab=latchb}
+C {devices/lab_pin.sym} 1780 960 0 1 {name=l148 lab=vssa}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 960 0 0 {name=M20 W=4 L=0.35 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2220 930 0 1 {name=l149 lab=pan}
+C {devices/lab_pin.sym} 2220 990 0 1 {name=l150 lab=pap}
+C {devices/lab_pin.sym} 2180 960 0 0 {name=l151 lab=latch}
+C {devices/lab_pin.sym} 2220 960 0 1 {name=l152 lab=vdda}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=xs1na W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1170 0 1 {name=l89 lab=q}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l90 lab=xs1_s}
@@ -199,10 +217,35 @@ C {devices/lab_pin.sym} 440 1890 0 1 {name=l139 lab=pap}
 C {devices/lab_pin.sym} 440 1950 0 1 {name=l140 lab=vssa}
 C {devices/capa.sym} 880 1920 0 0 {name=C3 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 880 1890 0 1 {name=l141 lab=oa}
-C {devices/lab_pin.sym} 880 1950 0 1 {name=l142 lab=vssd}
+C {devices/lab_pin.sym} 880 1950 0 1 {name=l142 lab=vssa}
 C {devices/capa.sym} 1320 1920 0 0 {name=C4 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1320 1890 0 1 {name=l143 lab=ob}
-C {devices/lab_pin.sym} 1320 1950 0 1 {name=l144 lab=vssd}
+C {devices/lab_pin.sym} 1320 1950 0 1 {name=l144 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=M21 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2170 0 1 {name=l153 lab=latd}
+C {devices/lab_pin.sym} 20 2230 0 1 {name=l154 lab=vssa}
+C {devices/lab_pin.sym} -20 2200 0 0 {name=l155 lab=latchb}
+C {devices/lab_pin.sym} 20 2200 0 1 {name=l156 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 440 2200 0 0 {name=M22 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 460 2170 0 1 {name=l157 lab=vdda}
+C {devices/lab_pin.sym} 460 2230 0 1 {name=l158 lab=latd}
+C {devices/lab_pin.sym} 420 2200 0 0 {name=l159 lab=latchb}
+C {devices/lab_pin.sym} 460 2200 0 1 {name=l160 lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 880 2200 0 0 {name=M23 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 900 2170 0 1 {name=l161 lab=vdda}
+C {devices/lab_pin.sym} 900 2230 0 1 {name=l162 lab=tailb}
+C {devices/lab_pin.sym} 860 2200 0 0 {name=l163 lab=latd}
+C {devices/lab_pin.sym} 900 2200 0 1 {name=l164 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 2200 0 0 {name=M24 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1340 2170 0 1 {name=l165 lab=tailb}
+C {devices/lab_pin.sym} 1340 2230 0 1 {name=l166 lab=dstarve}
+C {devices/lab_pin.sym} 1300 2200 0 0 {name=l167 lab=latd}
+C {devices/lab_pin.sym} 1340 2200 0 1 {name=l168 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 2200 0 0 {name=M25 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1780 2170 0 1 {name=l169 lab=dstarve}
+C {devices/lab_pin.sym} 1780 2230 0 1 {name=l170 lab=vssa}
+C {devices/lab_pin.sym} 1740 2200 0 0 {name=l171 lab=vbn}
+C {devices/lab_pin.sym} 1780 2200 0 1 {name=l172 lab=vssa}
 C {devices/ipin.sym} -400 -100 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -400 -70 0 0 {name=p2 lab=inn}
 C {devices/ipin.sym} -400 -40 0 0 {name=p3 lab=latch}

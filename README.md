@@ -17,32 +17,29 @@ mixes the 1-bit stream to I and Q at fs/4 and decimates each by 25 with a sinc-c
 ## Results
 
 The figures below come from ngspice runs of this revision's circuits, each named in the last column.
-`signoff sim` runs are single benches at one corner; the resonator1 configuration's figures come from
-its whole `signoff run` in a fresh clone. The modulator configuration simulates every cell from its
-schematic with wire estimates; the drawn ota and resonator1 are judged on their extraction in the
-resonator1 configuration only (see signoff/pending, extracted_in_modulator). The whole chain ran at
-every corner in a clean-clone run of `.ci/run`; the model and logic rows are not built yet.
+`signoff sim` runs are single benches at one corner. The drawn ota and resonator1 are simulated from
+their C-only extraction in both configurations (`make pex`, with each device's fingers merged into
+one instance); every other cell from its schematic, with wire estimates on the lines between blocks.
+The model and logic rows are not built yet.
 
 | Row | Limit | Figure | Source and run |
 |---|---|---|---|
-| function_typical: I/Q level of a -6 dBFS tone at 5.078125 MHz | -7 to -5 dBFS | -6.44 dBFS at tt | schematic, chain in the modulator configuration's `signoff run` (clean clone) |
-| function_corners: in-band SNDR, 1024-clock record | 55 dB | 65.1 dB worst (ff_cold); 65.9 dB at tt, 68.0 dB at ss_hot, 73.2 dB at ss_cold | the same run |
-| power | 4 mW at tt | 3.57 mW (3.19 and 3.13 mW at ss_hot and ss_cold) | the same run |
-| ota_dc_gain, ota_ugf, ota_phase_margin (drawn ota) | 60 dB, 80 MHz, 60 deg | 66.7 dB worst (ss_hot), 165.7 MHz and 64.6 deg at ss_hot | extracted, resonator1 configuration |
-| dm_stability, cm_stability (drawn resonator1) | 10 % | 0.013 % and 0 % worst | extracted, resonator1 configuration |
-| dm_stability, cm_stability (all four cells) | 10 % | 0.002 % worst; cm 0 % at ff_cold against the clock before the kick | schematic, `signoff sim` delay_step at every corner (cm at ff_cold) |
-| resonator1 layout | DRC clean, LVS match | 0 errors, 254 devices and 23 ports matched, 240,219 um2 with the input switch's M9 widened; 7.28 pF of wiring and ota 7,353 um2, 1.12 pF before that change | resonator1 configuration (`--only lvs,drc` after the change) |
-| device_voltage (own, ss_cold and ff_cold) | 1.98 V | 1.880 V at ss_cold; 2.062 V at ff_cold (missed: the clock lines pass the rails at their edges) | schematic, `signoff sim` stress |
-| resonator_impulse (own row) | 2 % | resonator2 1.45, 1.85, 1.05 and 1.43 % at tt, ss_hot, ss_cold and ff_cold; resonator1 1.41 % at tt but 2.64 % at ss_hot (missed) | schematic, `signoff sim` impulse at each corner |
-| bias_startup, bias_startup_crossed (own) | 5 us | 0.51 us worst over the corners and 1.62 and 1.98 V, -40 and 85 C on each | schematic, `signoff sim` startup at each corner |
-| ota_headroom (own row, ss_cold) | 100 mV | 102.8 mV; 18.8 mV at ss_hot (missed, own row ota_headroom_hot) | schematic, headroom |
-| clock rows (own) | 0.5 to 1.5 ns, 0.3 ns lead, 21 ns window | non-overlap 0.63 to 1.32 ns, lead 0.48 ns worst at the switch thresholds, window 23.7 ns at ss_hot | schematic, clockgen at every corner |
-| comparator_decision, kickback (own) | 5 ns, 2 mV | 1.71 ns, 0.15 mV worst | schematic, comparator at every corner |
-| comparator_moving_input (own) | 5 ns | 51 ns at every corner (missed: decides one clock late) | schematic, comparator |
-| comparator_decision_crossed (own) | 5 ns | 9.0 ns on ss at -40 C with vdda 1.98 V over vddd 1.62 V (missed) | schematic, `signoff sim` comparator at ss_hot |
-| ota_phase_margin_crossed (own) | 60 deg | 60.6 deg, ota_small on ff at -40 C and 1.62 V | schematic, `signoff sim` ota_ac at every corner |
-| resonator_impulse_mismatch (own, ten seeds at tt) | 2 % | 1.58 % worst | schematic, `signoff sim` impulse with ten samples |
-| comparator offset over ten seeds (own) | 30 mV, 3 sigma | 10.3 mV (sigma 3.4 mV) | schematic, comparator_offset at tt |
+| function_typical: I/Q level of a -6 dBFS tone at 5.078125 MHz | -7 to -5 dBFS | -6.25 dBFS at tt | extracted ota and resonator1 with the ota before its rework, `signoff sim` chain |
+| function_corners: in-band SNDR, 1024-clock record | 55 dB | 66.5 dB at tt, 69.1 dB at ff_cold | the same runs |
+| power | 4 mW at tt | 3.69 mW with the ota before its rework, which adds about 0.18 mW (resonator1 settling note) | the same run at tt |
+| ota_dc_gain, ota_ugf, ota_phase_margin (drawn ota) | 60 dB, 80 MHz, 60 deg | 65.9 dB worst (ff, 85 C, 1.62 V), 312.7 MHz at ss_hot, 62.5 deg worst (ff, -40 C, 1.62 V) | extracted, `signoff sim` ota_ac at every corner with its supply and temperature crossings |
+| resonator_impulse (own row) | 2 % | resonator1 1.57 % at ss_hot, 1.18 % at tt, 1.03 % at ss_cold, 1.29 % at ff_cold; resonator2 2.02 % at ss_hot (missed), 1.29 % at tt | extracted resonator1, `signoff sim` impulse at each corner |
+| dm_stability, cm_stability (drawn resonator1) | 10 % | 0.007 % and 2.8 % worst (tt and ss_cold run) | extracted, `signoff sim` of the resonator1 configuration's delay_step |
+| dm_stability, cm_stability, cell_common_mode, vcm_accuracy (all four cells) | 10 %, 10 %, 20 mV, 10 mV | 0.006 %, 0.05 %, 13.8 mV, 5.5 mV worst (tt and ss_hot run) | extracted resonator1, `signoff sim` delay_step |
+| resonator1 layout | DRC clean, LVS match | 0 errors, LVS match; resonator1 163,620 um2, ota 6,689 um2 | resonator1 configuration, `--only lvs,drc` |
+| device_voltage (own, ss_cold and ff_cold) | 1.98 V | 1.880 V at ss_cold; 2.062 V at ff_cold (missed: the clock lines pass the rails at their edges) | schematic, `signoff sim` stress, before the ota rework |
+| bias_startup, bias_startup_crossed (own) | 5 us | 0.55 us worst at tt and ss_hot over 1.62 and 1.98 V, -40 and 85 C | `signoff sim` startup |
+| ota_headroom (own row, ss_cold) | 100 mV | 104.8 mV; 8.6 mV at ss_hot (missed, own row ota_headroom_hot) | extracted ota, headroom |
+| clock rows (own) | 0.5 to 1.5 ns, 0.3 ns lead, 21 ns window | non-overlap 0.63 to 1.32 ns, lead 0.48 ns worst at the switch thresholds, window 23.7 ns at ss_hot | schematic, clockgen at every corner, before the ota rework |
+| comparator_decision, kickback, moving input, crossed decision (own) | 5 ns, 2 mV | 3.28 ns worst (ss_cold), 0.23 mV; moving input 3.29 ns; 3.28 ns worst crossed | schematic, comparator at every corner (comparator note) |
+| ota_phase_margin_crossed (own) | 60 deg | 60.6 deg, ota_small on ff at -40 C and 1.62 V | `signoff sim` ota_ac at every corner |
+| resonator_impulse_mismatch (own, ten seeds at tt) | 2 % | 1.52 % worst (resonator2; resonator1 1.21 %) | extracted resonator1, `signoff sim` impulse with ten samples |
+| comparator offset over ten seeds (own) | 30 mV, 3 sigma | 14.4 mV (sigma 4.8 mV) | schematic, comparator_offset at tt |
 | peak_sndr, dynamic_range, sfdr, idle_noise_mismatch, model_agreement | see the specification | not built | the model comes later |
 | logic rows (bench, reset test, slack, routing) | 0 failures, 0 unknowns, no negative slack | not built | the logic bench and flow come later |
 
@@ -51,19 +48,18 @@ The chain's spectrum at tt from the first transistor loop (Hann window over the 
 ![spectrum at tt](doc/spectrum_tt.png)
 
 Design targets of the plan that are missed while their limits hold: the power target of 3.4 mW,
-which the modulator passes by 0.17 mW at tt since ota_small was reworked (resonator2 settling note); the vcm divider holds
-vcm within 6.8 mV at tt and 8.4 mV at ss_hot at the end of each phase (delay_step, vcm_err_mv). With
-that ota_small, resonator2's cells settle within 0.30 % (ph2) and 0.16 % (ph1) at ss_hot against the
-0.3 % target (delay_step). The chain's truncation tolerance misses its own 0.1 % check
-(truncation-tolerance note).
+which the modulator passes since ota_small and then resonator1's ota were reworked (about 3.87 mW at
+tt, an estimate from the chain's 3.69 mW and the ota's 50 uA more; resonator1 settling note); and
+the 0.3 % settling target of each delay cell, which delay_step reads at up to 0.69 % (ph2) and
+0.48 % (ph1) at tt and 0.75 % (ph2) at ss_hot on resonator1's extracted cells, where the per-cell
+figure also takes in the capacitor ratios that the extraction shifts. The chain's truncation
+tolerance misses its own 0.1 % check (truncation-tolerance note).
 
-CI misses the specification's 30-minute aim by about 40 minutes: a clean-clone run of `.ci/run`
-took 73 minutes on this 8-core machine. The four chains (1,100 clocks each on about 470 MOS and 300
-MIM units) set its length. tt and the slow corners took 26 to 28 minutes each with the other benches
-sharing the machine, and ff_cold took 72 minutes, so the chain's limit is 100 minutes (chain run-time
-note). With the drawn cells extracted in the modulator configuration the tt chain had run for 58 CPU
-minutes, over twice its schematic time, when that run was stopped, so the chain must get shorter
-before they move there.
+CI misses the specification's 30-minute aim by about an hour. The four chains (1,100 clocks each)
+set its length, and ff_cold is the longest: 72 minutes on schematics in the last clean-clone run of
+`.ci/run` (73 minutes in all), and 85 minutes in a `signoff sim` on the extracted cells with other
+simulations sharing the machine. Cold temperature, not the extraction, makes ff_cold slow, and the
+chain's limit is 100 minutes (chain run-time note).
 
 ## Tools and commands
 
@@ -77,11 +73,13 @@ matplotlib for the tests and plots).
 |---|---|
 | `make chain` | runs the whole modulator on transistors at typical (-6 dBFS at 5.078125 MHz, 1024 clocks after warm-up, about 28 minutes), prints sndr_db, iq_dbfs and power_mw, and writes doc/spectrum_tt.png |
 | `make layout` | draws ota and resonator1 into build/gds/ and writes resonator1's netlist for LVS |
+| `make pex` | extracts ota and resonator1 (C only) into build/pex/, with each device's fingers merged into one instance, for the modulator's benches |
 | `make trtol` | compares the chain's truncation tolerance with the default at tt and ff_cold |
 | `make test` | runs the measurement and logic tests |
 | `signoff run signoff/modulator.toml` | every bench at every corner, the planted faults, and the verdict |
 
-`make` alone netlists the xschem cells into build/xschem/. CI (`.ci/run`) builds from source, runs
+`make` alone netlists the xschem cells into build/xschem/. The modulator's benches need `make layout
+pex` first. CI (`.ci/run`) builds from source, runs
 `make test`, runs `signoff run` on every configuration in signoff/ and prints signoff/pending.
 
 ## Ports

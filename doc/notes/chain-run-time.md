@@ -30,8 +30,8 @@ A `signoff sim` of the chain at tt with the boosted switches, on schematics, too
 time and 26 CPU minutes while several other simulations shared the machine. With ota and resonator1
 taken from their C-only extraction in the modulator configuration, the four chains of a whole
 `signoff run` had each used 58 CPU minutes after 83 minutes of wall time, with none finished, when
-that run was stopped. The extraction's coupling capacitors more than double the chain's cost, so the
-modulator configuration keeps the schematics until the chain is shorter.
+that run was stopped. We first put that down to the extraction's coupling capacitors. The section
+on merged fingers below shows that the device count was the cause.
 
 ## ff_cold with the boosted switches
 In the CI run of the schematics with the boosted switches, the ff_cold chain had not finished after
@@ -103,3 +103,35 @@ full scale, resonator1 then resonator2):
 
 The chain keeps trap with trtol=20 and its 100-minute limit, which leaves ff_cold about 30 minutes
 of margin.
+
+## Merged fingers in the extraction
+Magic writes each finger of a drawn transistor as a device of its own. The extracted resonator1 has
+878 transistors and 214 MIM units, and each OTA alone has 326 devices where its schematic has 13,
+because a schematic device is one BSIM4 instance with nf fingers. The impulse bench at ss_hot,
+run by hand with `rusage all` on the decks that `signoff sim` wrote, shows where the time goes:
+
+| Run (impulse, ss_hot) | Iterations | Time points | Load time | Analysis time |
+|---|---|---|---|---|
+| schematic | 27,942 | 6,382 | 103 s | 136 s |
+| extraction as Magic writes it | 29,959 | 6,849 | 371 s | 484 s |
+
+The iteration count rises by 7 % and the time spent loading devices by 3.6 times, so the
+capacitors cost little and the per-finger devices cost the rest. `make pex` therefore passes the
+extraction through layout/merge_fingers.py, which writes the fingers of each device (same gate,
+body, model, width and length between the same two nets) as one instance with nf fingers and the
+summed drain and source areas and perimeters. Capacitors pass unchanged. resonator1 drops to 132
+transistors, and the OTA's devices keep their schematic names, so the headroom bench probes them as
+before (102.86 mV at ss_cold on the extracted OTA, as on its schematic).
+
+The two forms of the same extraction agree closely but not exactly. At ss_hot the merged netlist
+gives the OTA 68.08 dB, 167.8 MHz and 64.19 deg where the per-finger one gives 67.88 dB,
+165.7 MHz and 64.59 deg, and resonator1's impulse error reads 5.43 % against 5.78 %
+(`signoff sim` of ota_ac and impulse on each). The impulse bench took 3 min 13 s on the merged
+netlist against 8 min 33 s on the per-finger one and 2 min 40 s on the schematic, with other
+simulations sharing the machine.
+
+With the merged extraction of ota and resonator1 (landed OTA, before resonator1's settling change)
+the chain took 31.7 minutes at tt and 85.2 minutes at ff_cold, each a `signoff sim` with four to
+eight other simulations sharing the machine. tt read 66.5 dB, -6.25 dBFS and 3.69 mW, and ff_cold
+69.1 dB. The schematic chains had taken 28.4 and 72.3 minutes in the last clean-clone CI run, so
+the extraction costs ff_cold about 18 %, and CI's length follows the ff_cold chain.

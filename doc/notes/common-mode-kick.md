@@ -31,3 +31,11 @@ bench's time, and delay_step also runs ten mismatch samples.
 | `signoff sim` delay_step, kick in clock 36, single run | ff_cold | 31 mV on cell 1 | | 11.5 % |
 | `signoff sim` delay_step, kick in clock 36, unkicked run subtracted | ff_cold | 29, 27, 53, 54 mV | | 0 % on every cell |
 | `signoff sim` delay_step, kick in clock 25, clock 24 subtracted | ff_cold | 30, 27, 53, 53 mV | 1.1 mV | 0 % on every cell |
+
+The slices are now taken from the kick time and the transient's step (linearize), not from fixed
+indices, so they follow a change of either. The resonator1 configuration's bench
+(benches/resonator1_step.sp) measures the same way: it had kicked in clock 36, after its packet, and
+counted the clocked movement against the end of the same phase, which read 23 to 43 % on the
+compacted layout. With resonator1 extracted, delay_step at tt prints a clock-to-clock floor of
+10.6 mV before the kick (0.10 mV at ss_hot), so at tt the cells' common mode is still moving by that
+much between clocks 23 and 24. The overshoot reads 0 % there, and this was not traced further.
