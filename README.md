@@ -24,13 +24,13 @@ The model and logic rows are not built yet.
 
 | Row | Limit | Figure | Source and run |
 |---|---|---|---|
-| function_typical: I/Q level of a -6 dBFS tone at 5.078125 MHz | -7 to -5 dBFS | -6.25 dBFS at tt | extracted ota and resonator1 with the ota before its rework, `signoff sim` chain |
-| function_corners: in-band SNDR, 1024-clock record | 55 dB | 66.5 dB at tt, 69.1 dB at ff_cold | the same runs |
-| power | 4 mW at tt | 3.69 mW with the ota before its rework, which adds about 0.18 mW (resonator1 settling note) | the same run at tt |
+| function_typical: I/Q level of a -6 dBFS tone at 5.078125 MHz | -7 to -5 dBFS | -6.49 dBFS at tt | extracted ota and resonator1, chain in the modulator configuration's `signoff run` (clean-clone CI) |
+| function_corners: in-band SNDR, 1024-clock record | 55 dB | 64.9 dB worst (ss_hot); 66.2 dB at tt, 71.4 dB at ss_cold; ff_cold did not finish within the chain's 100-minute limit (69.1 dB in a `signoff sim` with the ota before its rework) | the same run |
+| power | 4 mW at tt | 3.85 mW (3.43 and 3.37 mW at ss_hot and ss_cold) | the same run |
 | ota_dc_gain, ota_ugf, ota_phase_margin (drawn ota) | 60 dB, 80 MHz, 60 deg | 65.9 dB worst (ff, 85 C, 1.62 V), 312.7 MHz at ss_hot, 62.5 deg worst (ff, -40 C, 1.62 V) | extracted, `signoff sim` ota_ac at every corner with its supply and temperature crossings |
 | resonator_impulse (own row) | 2 % | resonator1 1.57 % at ss_hot, 1.18 % at tt, 1.03 % at ss_cold, 1.29 % at ff_cold; resonator2 2.02 % at ss_hot (missed), 1.29 % at tt | extracted resonator1, `signoff sim` impulse at each corner |
-| dm_stability, cm_stability (drawn resonator1) | 10 % | 0.007 % and 2.8 % worst (tt and ss_cold run) | extracted, `signoff sim` of the resonator1 configuration's delay_step |
-| dm_stability, cm_stability, cell_common_mode, vcm_accuracy (all four cells) | 10 %, 10 %, 20 mV, 10 mV | 0.006 %, 0.05 %, 13.8 mV, 5.5 mV worst (tt and ss_hot run) | extracted resonator1, `signoff sim` delay_step |
+| dm_stability, cm_stability (drawn resonator1) | 10 % | 0.015 % (ff_cold) and 2.8 % (ss_cold) worst | extracted, resonator1 configuration's `signoff run` (clean-clone CI), SIGNOFF PASS |
+| dm_stability, cm_stability, cell_common_mode, vcm_accuracy (all four cells) | 10 %, 10 %, 20 mV, 10 mV | 0.006 %, 0.05 % and 5.5 mV worst at tt and ss_hot; cell_common_mode 26.3 mV at ss_cold (missed, pending) and 13.8 mV at ss_hot | extracted resonator1, delay_step in the clean-clone CI run (tt and ss_hot also `signoff sim`) |
 | resonator1 layout | DRC clean, LVS match | 0 errors, LVS match; resonator1 163,620 um2, ota 6,689 um2 | resonator1 configuration, `--only lvs,drc` |
 | device_voltage (own, ss_cold and ff_cold) | 1.98 V | 1.880 V at ss_cold; 2.062 V at ff_cold (missed: the clock lines pass the rails at their edges) | schematic, `signoff sim` stress, before the ota rework |
 | bias_startup, bias_startup_crossed (own) | 5 us | 0.55 us worst at tt and ss_hot over 1.62 and 1.98 V, -40 and 85 C | `signoff sim` startup |
@@ -48,18 +48,19 @@ The chain's spectrum at tt from the first transistor loop (Hann window over the 
 ![spectrum at tt](doc/spectrum_tt.png)
 
 Design targets of the plan that are missed while their limits hold: the power target of 3.4 mW,
-which the modulator passes since ota_small and then resonator1's ota were reworked (about 3.87 mW at
-tt, an estimate from the chain's 3.69 mW and the ota's 50 uA more; resonator1 settling note); and
+which the modulator misses since ota_small and then resonator1's ota were reworked (3.85 mW at tt in
+the chain; resonator1 settling note); and
 the 0.3 % settling target of each delay cell, which delay_step reads at up to 0.69 % (ph2) and
 0.48 % (ph1) at tt and 0.75 % (ph2) at ss_hot on resonator1's extracted cells, where the per-cell
 figure also takes in the capacitor ratios that the extraction shifts. The chain's truncation
 tolerance misses its own 0.1 % check (truncation-tolerance note).
 
-CI misses the specification's 30-minute aim by about an hour. The four chains (1,100 clocks each)
-set its length, and ff_cold is the longest: 72 minutes on schematics in the last clean-clone run of
-`.ci/run` (73 minutes in all), and 85 minutes in a `signoff sim` on the extracted cells with other
-simulations sharing the machine. Cold temperature, not the extraction, makes ff_cold slow, and the
-chain's limit is 100 minutes (chain run-time note).
+CI misses the specification's 30-minute aim by more than an hour. The four chains (1,100 clocks
+each) set its length, and ff_cold is the longest. On the extracted cells the last clean-clone run of
+`.ci/run` failed after 101 minutes: the ff_cold chain passed its 100-minute limit (it took 85 minutes
+in a `signoff sim` with less load beside it), and cell_common_mode missed at ss_cold. The chain's
+limit is now 120 minutes, untried in CI. Cold temperature, not the extraction, makes ff_cold slow
+(chain run-time note).
 
 ## Tools and commands
 

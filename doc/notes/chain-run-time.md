@@ -135,3 +135,11 @@ the chain took 31.7 minutes at tt and 85.2 minutes at ff_cold, each a `signoff s
 eight other simulations sharing the machine. tt read 66.5 dB, -6.25 dBFS and 3.69 mW, and ff_cold
 69.1 dB. The schematic chains had taken 28.4 and 72.3 minutes in the last clean-clone CI run, so
 the extraction costs ff_cold about 18 %, and CI's length follows the ff_cold chain.
+
+A clean-clone run of `.ci/run` on the revision that also reworked resonator1's ota, compacted its
+layout and added the comparator's equaliser then failed after 101 minutes. Its chains took 46.5
+minutes at tt, 41.5 at ss_hot and 46.0 at ss_cold, with up to ten other simulations sharing the
+machine, and read 66.24, 64.94 and 71.35 dB, and 3.85 mW at tt. The ff_cold chain had used 92
+CPU minutes when the chain's 100-minute limit stopped it, against 85 CPU minutes in the `signoff
+sim` above. The limit is now 120 minutes, which no CI run has tried yet, and a CI run on the
+extracted cells takes over 100 minutes, against the 90 minutes asked of it.

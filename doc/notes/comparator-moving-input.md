@@ -50,8 +50,8 @@ PMOS devices then conduct slightly. On ff at 85 C with that split, the bench's t
 6.1 uA from vddd against 4.9 uA before the change, so about 0.6 uA more a comparator.
 
 ## Figures
-From `signoff sim signoff/modulator.toml comparator --corner C --samples 0 -j 1` (build/h4/sim-orig-C
-before, build/h4/sim-new-C after). Each run also covers the four crossed points of its corner's
+From `signoff sim signoff/modulator.toml comparator --corner C --samples 0 -j 1`, on the cell before
+and after the change. Each run also covers the four crossed points of its corner's
 process. The crossed column gives the worst of them.
 
 | Corner | Decision (ns) | Moving input (ns) | Kickback (mV) | Crossed worst (ns) |
@@ -70,7 +70,7 @@ against 0.35 mV before (ff, 85 C, 1.62 V).
 
 Offset over ten mismatch seeds at tt (`signoff sim signoff/modulator.toml comparator_offset --corner
 tt --samples 10 -j 2`), as the mean less and plus three sigma: -10.0 to 10.5 mV (sigma 3.4 mV)
-before (build/h4/sim-off-orig) and -14.9 to 13.7 mV (sigma 4.8 mV) after (build/h4/sim-off-new),
+before and -14.9 to 13.7 mV (sigma 4.8 mV) after,
 against a limit of 30 mV. Hysteresis is 0 in every sample.
 
 The bench's two comparators drew 37.2 uA from vdda and 3.5 uA from vddd at tt before, and 39.5 uA
@@ -84,7 +84,7 @@ there. At W = 4 um it left 0.15 mV.
 
 With the 4 um equaliser but the latch starting at the edge, every decision and crossed point held
 (2.28 ns worst moving case, 2.14 ns worst decision, at ss_cold). The offset at tt rose to 28.5 mV
-(sigma 8.7 mV, build/h4/sim-off-eq). The preamp had built up a gain of only 2 to 3 when the latch
+(sigma 8.7 mV). The preamp had built up a gain of only 2 to 3 when the latch
 made its decision, against 8 held before, so the latch's own offset counted about three times as
 much.
 
