@@ -55,8 +55,8 @@ xcmp qp qn latch latchb bit bitb vbn vdda 0 vddd 0 comparator
 cbit bit 0 50f
 
 * common-mode kick once the common mode has settled and before the packet: 100 fF from each output
-* of every cell, stepped by 0.3 V at 1252 ns (ph1 of clock 25)
-.param tkick=1252n
+* of every cell, stepped by 0.3 V at 1257 ns, in ph1 of clock 25 and clear of its edges at every corner
+.param tkick=1257n
 vkick kick 0 pwl(0 0 {tkick} 0 {tkick+0.2n} 0.3)
 ck1p kick xres1.sump 100f
 ck1n kick xres1.sumn 100f
@@ -227,48 +227,12 @@ echo "cell_offset_mv = $&worst_off"
 echo "vcm_err_mv = $&vcm_err_mv"
 echo "settle_err_ph2_pct = $&settle_err_ph2_pct"
 echo "settle_err_ph1_pct = $&settle_err_ph1_pct"
-* The phase edges move vcm and every common mode each clock. Before the packet the loop repeats
-* itself every clock, so clock 24 stands in for clock 25 without the kick, and the difference is the
-* common-mode loop's own response. Clock 23 against clock 24 gives the floor of this comparison.
+
+* common-mode kick, against the clock before
 linearize cm1 cm2 cm3 cm4
-let dt = time[1] - time[0]
-let kicked_from = floor(tkick/dt + 0.5)
-let span = floor(21n/dt + 0.5)
-let settled = floor(2n/dt + 0.5)
-let period = floor(50n/dt + 0.5)
-let kicked_to = kicked_from + span
-let before_from = kicked_from - period
-let before_to = kicked_to - period
-let early_from = before_from - period
-let early_to = before_to - period
-let worst_cm = 0
-let worst_floor = 0
-let c = 1
-while c < 5
-  let cmv = cm$&c
-  let kicked = cmv[$&kicked_from,$&kicked_to] - cmv[$&before_from,$&before_to]
-  let drift = cmv[$&before_from,$&before_to] - cmv[$&early_from,$&early_to]
-  let fin = kicked[$&span]
-  let kick = vecmax(kicked) - fin
-  let under = fin - vecmin(kicked[$&settled,$&span])
-  let cmo = 0
-  if kick gt 0.005
-    let cmo = (under + abs(under))/(2*kick)
-  end
-  if cmo gt worst_cm
-    let worst_cm = cmo
-  end
-  if vecmax(abs(drift)) gt worst_floor
-    let worst_floor = vecmax(abs(drift))
-  end
-  let cmk = 1000*kick
-  let cmp = 100*cmo
-  echo "cell $&c common mode: kick $&cmk mV, overshoot $&cmp %"
-  let c = c + 1
-end
-let cm_overshoot_pct = 100*worst_cm
-let floor_mv = 1000*worst_floor
-echo "clock-to-clock common-mode difference before the kick $&floor_mv mV at most"
+set ncells = 4
+source $ROOT/benches/common_mode_kick.ctl
+let cm_overshoot_pct = 100*vecmax(cmo)
 echo "cm_overshoot_pct = $&cm_overshoot_pct"
 .endc
 .end

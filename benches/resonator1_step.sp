@@ -49,8 +49,8 @@ xloadp vcm r1p mim_r2_4
 xloadn vcm r1n mim_r2_4
 
 * common-mode kick once the common mode has settled and before the packet: 100 fF from each output
-* of both cells, stepped by 0.3 V at 1252 ns (ph1 of clock 25)
-.param tkick=1252n
+* of both cells, stepped by 0.3 V at 1257 ns, in ph1 of clock 25 and clear of its edges at every corner
+.param tkick=1257n
 vkick kick 0 pwl(0 0 {tkick} 0 {tkick+0.2n} 0.3)
 ck1p kick xres1.sump 100f
 ck1n kick xres1.sumn 100f
@@ -137,34 +137,10 @@ while c < 2
   let c = c + 1
 end
 
-* The phase edges move every common mode each clock. Before the packet the loop repeats itself
-* every clock, so clock 24 stands in for clock 25 without the kick, and the difference is the
-* common-mode loop's own response.
+* common-mode kick, against the clock before
 linearize cm1 cm2
-let dt = time[1] - time[0]
-let kicked_from = floor(tkick/dt + 0.5)
-let span = floor(21n/dt + 0.5)
-let settled = floor(2n/dt + 0.5)
-let period = floor(50n/dt + 0.5)
-let kicked_to = kicked_from + span
-let before_from = kicked_from - period
-let before_to = kicked_to - period
-let cmo = vector(2)*0
-let c = 1
-while c < 3
-  let ci = c - 1
-  let cmv = cm$&c
-  let kicked = cmv[$&kicked_from,$&kicked_to] - cmv[$&before_from,$&before_to]
-  let fin = kicked[$&span]
-  let kick = vecmax(kicked) - fin
-  let under = fin - vecmin(kicked[$&settled,$&span])
-  if kick gt 0.005
-    let cmo[ci] = (under + abs(under))/(2*kick)
-  end
-  let cmk = 1000*kick
-  echo "cell $&c common mode: kick $&cmk mV"
-  let c = c + 1
-end
+set ncells = 2
+source $ROOT/benches/common_mode_kick.ctl
 
 * one figure a cell, delay_sum_r1 first
 let c = 0

@@ -137,6 +137,8 @@ in signoff/pending until it is covered.
        vcm high, which the divider now holds (vcm note). With the real divider cm_stability read
        11.5 % at ff_cold, where vcm's own clocked dip fell in the kick's window. delay_step now
        kicks in clock 25 and subtracts clock 24, and reads 0 % at ff_cold (common-mode kick note).
+       The kick moved to 1257 ns once the mended clock generator showed that 1252 ns fell at the
+       end of ph2, on its falling edge; both benches source one script for the measurement.
    * - R6
      - The table above claimed a headroom check, 0.3 % settling and switch_ron coverage that no run
        gave.
@@ -158,8 +160,11 @@ in signoff/pending until it is covered.
      - A delay cell with its common-mode loop cut passed both stability rows while its output sat
        50 mV off vcm.
      - minor
-     - A row on each cell's output common mode against vcm.
-     - cell_common_mode (20 mV) in delay_step.
+     - A row on each cell's output common mode against vcm. The offset it found came from the
+       OTAs' current balance against the bias cell; ota's sinks now have the bias cell's finger
+       width, and vbn and vbp are decoupled (cold common-mode note).
+     - cell_common_mode (20 mV) in delay_step: met at tt and ss_cold, 23.3 mV at ff_cold on
+       delay_unit_r1 (pending).
    * - R9
      - The comparator bench held its input still, while in the loop it moves up to 150 mV within
        1.5 ns of the latch edge.
@@ -180,9 +185,9 @@ in signoff/pending until it is covered.
      - The resonators lost charge at the crossings (sf_cold 4.9 %, ss at 1.98 V and 85 C 4.6 %).
      - serious
      - As R3, and resonator1's ota reworked (resonator1 settling note).
-     - Crossed runs recorded in the crossed-corner note; two impulse misses there (resonator1
-       2.45 % at ss, 85 C, 1.98 V on the ota before its rework; resonator2 2.02 % at ff, 85 C,
-       1.62 V) are listed under resonator_impulse in signoff/pending.
+     - Crossed runs recorded in the crossed-corner note. On the present cells resonator_impulse
+       holds at every corner and crossing (1.83 % worst, resonator2 at ff, 85 C, 1.62 V), after
+       resonator2's switches were resized (resonator2 settling note).
    * - R12
      - Three mutations of measure/ passed all tests: a symmetric Hann window, RMS in place of the
        mean of abs(I + jQ), and an exclusive band edge.
@@ -200,8 +205,9 @@ in signoff/pending until it is covered.
      - serious
      - Lines swing from vcm to about vcm + 0.8 vddd (booster note).
      - The clockgen bench prints each line's high level (2.45 to 2.55 V at ff_cold). The stress
-       bench reads M5 at 1.68 V at most, but the boosters' input inverters at 2.046 to 2.062 V at
-       ff_cold, from the phase lines' edges (device_voltage, pending).
+       bench reads M5 at 1.68 V at most. The early lines' ringing is gone (clock generator edges
+       note), and ff_cold now reads 2.051 V on the booster of ph2, whose late line dips below
+       ground (device_voltage, pending).
    * - D14
      - A booster that refills from vcm pulls vcm 12 to 30 mV low.
      - minor
@@ -217,5 +223,6 @@ in signoff/pending until it is covered.
      - minor
      - Each chain is timed and its minutes set from it; CI's runs are recorded. The extraction's
        per-finger devices, which tripled the load time, are merged back (make pex).
-     - The chain run-time note and the README: ff_cold 85 minutes on the extracted cells in a
-       `signoff sim`, within the chain's 100-minute limit.
+     - The chain run-time note and the README. The early phase lines, driven far harder than
+       their load needed, made the cold corners ring in the integrator; with them mended the
+       25-clock ff_cold record takes 43 % fewer iterations.

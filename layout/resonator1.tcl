@@ -115,8 +115,8 @@ proc ota {} {
     set source_w 544; set source_l 1;   set source_nf 68   ;# M4 M5
     set pcasc_w 144;  set pcasc_l 0.4;  set pcasc_nf 24    ;# M6 M7
     set ncasc_w 33;   set ncasc_l 0.5;  set ncasc_nf 11    ;# M8 M9
-    set sink_w 15;    set sink_l 1;     set sink_nf 5      ;# M10 M11
-    set cmsink_w 18;  set cmsink_l 1;   set cmsink_nf 6    ;# M12 M13
+    set sink_w 16;    set sink_l 1;     set sink_nf 8      ;# M10 M11
+    set cmsink_w 18;  set cmsink_l 1;   set cmsink_nf 9    ;# M12 M13
     set comp_w 10.5;  set comp_l 10.5                      ;# C1 C2
     set zero_l 20                                          ;# R1 R2
 
@@ -198,8 +198,10 @@ proc ota {} {
     set y(cmsink) [expr {$y(ncasc) - $height(ncasc)}]
     set y(sink) [expr {$y(cmsink) - $height(cmsink)}]
     set active_bottom [expr {min($y(tail) - $height(tail), $y(sink) - $height(sink))}]
-    # A bottom plate keeps 1.2 um from other metal 3, and the capacitor sits just under the sinks.
-    set cap_y [expr {$y(sink) - $height(sink) - 0.2 - $cap_top}]
+    # A bottom plate keeps 1.2 um from other metal 3, and the capacitor sits just under the sinks,
+    # low enough that the strap from the resistor's foot crosses its top plate.
+    set foot_y [expr {$active_bottom + $zero_half_y - 0.5 - $zero_l / 2.0 - 1.0}]
+    set cap_y [expr {min($y(sink) - $height(sink) - 0.2 - $cap_top, $foot_y + $cap_top - 1.3)}]
     set rail_y [expr {min($active_bottom - 1.2, $cap_y + $cap_bottom - 1.2)}]
 
     # row centres

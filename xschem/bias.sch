@@ -106,6 +106,13 @@ C {devices/capa.sym} 900 0 0 0 {name=C4 m=1 value=50f footprint=1206 device="cer
 C {devices/lab_pin.sym} 900 -30 0 1 {name=l66 lab=vbpc}
 C {devices/lab_pin.sym} 900 30 0 1 {name=l67 lab=vdda}
 T {wire estimate} 970 -10 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=C5 model=cap_mim_m3_1 W=35 L=35 MF=2 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 -30 0 1 {name=l68 lab=vbn}
+C {devices/lab_pin.sym} 1200 30 0 1 {name=l69 lab=vssa}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 0 0 0 {name=C6 model=cap_mim_m3_1 W=35 L=35 MF=2 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 -30 0 1 {name=l70 lab=vbp}
+C {devices/lab_pin.sym} 1500 30 0 1 {name=l71 lab=vdda}
+T {5 pF each: the drawn resonator1 couples about 85 fF of clock and output lines into vbn and vbp, which rippled 49 mV every clock on their 1.5 pF of gates} 1200 60 0 0 0.25 0.25 {}
 T {Wide-swing cascode bias from a 20 uA reference, with start-up} -400 -920 0 0 0.35 0.35 {}
 C {devices/iopin.sym} -400 -800 0 0 {name=p1 lab=iref}
 C {devices/opin.sym} -400 -770 0 0 {name=p2 lab=vbn}

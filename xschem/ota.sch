@@ -54,24 +54,24 @@ C {devices/lab_pin.sym} 720 -230 0 1 {name=l33 lab=outp}
 C {devices/lab_pin.sym} 680 -200 0 0 {name=l34 lab=vbnc}
 C {devices/lab_pin.sym} 720 -170 0 1 {name=l35 lab=sinkp}
 C {devices/lab_pin.sym} 720 -200 0 1 {name=l36 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M10 W=15 L=1 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M10 W=16 L=1 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l37 lab=sinkn}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l38 lab=vbn}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l39 lab=vssa}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l40 lab=vssa}
-T {75 uA from vbn} 90 -20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=M11 W=15 L=1 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {75 uA from vbn, in 2 um fingers like the bias cell's M1 so that the sinks follow it over temperature} 90 -20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=M11 W=16 L=1 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l41 lab=sinkp}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l42 lab=vbn}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l43 lab=vssa}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l44 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M12 W=18 L=1 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M12 W=18 L=1 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l45 lab=sinkn}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l46 lab=cmfb}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l47 lab=vssa}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l48 lab=vssa}
-T {90 uA steered by the common-mode feedback} 90 180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 200 0 0 {name=M13 W=18 L=1 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {90 uA steered by the common-mode feedback, 2 um fingers as M10} 90 180 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 200 0 0 {name=M13 W=18 L=1 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 170 0 1 {name=l49 lab=sinkp}
 C {devices/lab_pin.sym} 680 200 0 0 {name=l50 lab=cmfb}
 C {devices/lab_pin.sym} 720 230 0 1 {name=l51 lab=vssa}

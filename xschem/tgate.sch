@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 T {LVT pair: about 0.05 V of overdrive at 0.9 V at ss_cold, against -0.08 V for nfet_01v8} -200 -140 0 0 0.3 0.3 {}
-T {4 um: R_on x 1.3 pF (8 units) under 2 ns at tt} 60 -40 0 0 0.25 0.25 {}
+T {2/0.15, one finger: the ss_hot impulse improves as the NMOS half shrinks (0.07 % from 4 to 3 um, 0.07 % more at 2 um), the PMOS half carries the rest} 60 -40 0 0 0.25 0.25 {}
 T {10/0.35 p-side: shortest LVT PMOS, sized for flat R_on from 0.65 to 1.15 V} 260 60 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -40 0 0 {name=M1 W=4 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -40 0 0 {name=M1 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l1 lab=a}
 C {devices/lab_pin.sym} -20 -40 0 0 {name=l2 lab=on}
 C {devices/lab_pin.sym} 20 -10 0 1 {name=l3 lab=b}

@@ -28,14 +28,14 @@ The model and logic rows are not built yet.
 | function_corners: in-band SNDR, 1024-clock record | 55 dB | 64.9 dB worst (ss_hot); 66.2 dB at tt, 71.4 dB at ss_cold; ff_cold did not finish within the chain's 100-minute limit (69.1 dB in a `signoff sim` with the ota before its rework) | the same run |
 | power | 4 mW at tt | 3.85 mW (3.43 and 3.37 mW at ss_hot and ss_cold) | the same run |
 | ota_dc_gain, ota_ugf, ota_phase_margin (drawn ota) | 60 dB, 80 MHz, 60 deg | 65.9 dB worst (ff, 85 C, 1.62 V), 312.7 MHz at ss_hot, 62.5 deg worst (ff, -40 C, 1.62 V) | extracted, `signoff sim` ota_ac at every corner with its supply and temperature crossings |
-| resonator_impulse (own row) | 2 % | resonator1 1.57 % at ss_hot, 1.18 % at tt, 1.03 % at ss_cold, 1.29 % at ff_cold; resonator2 2.02 % at ss_hot (missed), 1.29 % at tt | extracted resonator1, `signoff sim` impulse at each corner |
+| resonator_impulse (own row) | 2 % | 1.79 % worst (resonator2 at ss_hot; resonator1 1.69 % there); resonator2 1.31, 1.01 and 1.26 % and resonator1 1.19, 1.04 and 1.30 % at tt, ss_cold and ff_cold; 1.83 % worst over the crossings | extracted resonator1, `signoff sim` impulse at each corner (resonator2 settling and crossed-corner notes) |
 | dm_stability, cm_stability (drawn resonator1) | 10 % | 0.015 % (ff_cold) and 2.8 % (ss_cold) worst | extracted, resonator1 configuration's `signoff run` (clean-clone CI), SIGNOFF PASS |
-| dm_stability, cm_stability, cell_common_mode, vcm_accuracy (all four cells) | 10 %, 10 %, 20 mV, 10 mV | 0.006 %, 0.05 % and 5.5 mV worst at tt and ss_hot; cell_common_mode 26.3 mV at ss_cold (missed, pending) and 13.8 mV at ss_hot | extracted resonator1, delay_step in the clean-clone CI run (tt and ss_hot also `signoff sim`) |
-| resonator1 layout | DRC clean, LVS match | 0 errors, LVS match; resonator1 163,620 um2, ota 6,689 um2 | resonator1 configuration, `--only lvs,drc` |
-| device_voltage (own, ss_cold and ff_cold) | 1.98 V | 1.880 V at ss_cold; 2.062 V at ff_cold (missed: the clock lines pass the rails at their edges) | schematic, `signoff sim` stress, before the ota rework |
+| dm_stability, cm_stability, cell_common_mode, vcm_accuracy (all four cells) | 10 %, 10 %, 20 mV, 10 mV | at tt, ss_cold and ff_cold: 1.07 % and 0 % worst, 3.9 mV worst; cell_common_mode 17.7 mV at tt, 15.5 mV at ss_cold and 23.3 mV at ff_cold (missed on delay_unit_r1, pending) | extracted resonator1, `signoff sim` delay_step (cold common-mode note) |
+| resonator1 layout | DRC clean, LVS match | 0 errors, LVS match; resonator1 163,630 um2, ota 6,690 um2 | resonator1 configuration, `--only lvs,drc` |
+| device_voltage (own, ss_cold and ff_cold) | 1.98 V | 1.880 V at ss_cold (before the ota rework); 2.051 V at ff_cold (missed: the late line ph2 dips below ground at its edge) | schematic, `signoff sim` stress (clock generator edges note) |
 | bias_startup, bias_startup_crossed (own) | 5 us | 0.55 us worst at tt and ss_hot over 1.62 and 1.98 V, -40 and 85 C | `signoff sim` startup |
 | ota_headroom (own row, ss_cold) | 100 mV | 104.8 mV; 8.6 mV at ss_hot (missed, own row ota_headroom_hot) | extracted ota, headroom |
-| clock rows (own) | 0.5 to 1.5 ns, 0.3 ns lead, 21 ns window | non-overlap 0.63 to 1.32 ns, lead 0.48 ns worst at the switch thresholds, window 23.7 ns at ss_hot | schematic, clockgen at every corner, before the ota rework |
+| clock rows (own) | 0.5 to 1.5 ns, 0.3 ns lead, 21 ns window | non-overlap 0.65 to 1.40 ns, lead 0.59 ns worst at the switch thresholds, window 23.7 ns at ss_cold | schematic, `signoff sim` clockgen at every corner (clock generator edges note) |
 | comparator_decision, kickback, moving input, crossed decision (own) | 5 ns, 2 mV | 3.28 ns worst (ss_cold), 0.23 mV; moving input 3.29 ns; 3.28 ns worst crossed | schematic, comparator at every corner (comparator note) |
 | ota_phase_margin_crossed (own) | 60 deg | 60.6 deg, ota_small on ff at -40 C and 1.62 V | `signoff sim` ota_ac at every corner |
 | resonator_impulse_mismatch (own, ten seeds at tt) | 2 % | 1.52 % worst (resonator2; resonator1 1.21 %) | extracted resonator1, `signoff sim` impulse with ten samples |
@@ -55,12 +55,12 @@ the 0.3 % settling target of each delay cell, which delay_step reads at up to 0.
 figure also takes in the capacitor ratios that the extraction shifts. The chain's truncation
 tolerance misses its own 0.1 % check (truncation-tolerance note).
 
-CI misses the specification's 30-minute aim by more than an hour. The four chains (1,100 clocks
-each) set its length, and ff_cold is the longest. On the extracted cells the last clean-clone run of
-`.ci/run` failed after 101 minutes: the ff_cold chain passed its 100-minute limit (it took 85 minutes
-in a `signoff sim` with less load beside it), and cell_common_mode missed at ss_cold. The chain's
-limit is now 120 minutes, untried in CI. Cold temperature, not the extraction, makes ff_cold slow
-(chain run-time note).
+CI misses the specification's 30-minute aim by about an hour. The four chains (1,100 clocks each)
+set its length, and ff_cold is the longest. CI on the revision before this one passed in 113
+minutes, with the ff_cold chain taking most of it. The clock generator's early phase lines were
+driven far harder than their load needed, and at the cold corners their edges made the integrator
+ring and reject time points; with them mended the 25-clock ff_cold record takes 43 % fewer Newton
+iterations (clock generator edges note). The chain's limit stays at 120 minutes.
 
 ## Tools and commands
 

@@ -143,3 +143,38 @@ machine, and read 66.24, 64.94 and 71.35 dB, and 3.85 mW at tt. The ff_cold chai
 CPU minutes when the chain's 100-minute limit stopped it, against 85 CPU minutes in the `signoff
 sim` above. The limit is now 120 minutes, which no CI run has tried yet, and a CI run on the
 extracted cells takes over 100 minutes, against the 90 minutes asked of it.
+
+## The clock generator's early lines
+The cost at ff_cold came from the clock generator's early lines. They carry only a booster input
+each (ph1eb and ph2eb carry nothing in the modulator), yet they had the same 12/40 um drivers as the
+heavy late lines, so they switched in 20 to 28 ps at ff_cold. On nodes that fast the trapezoidal
+rule rings from step to step, and the truncation test rejects point after point. The early chains
+are now small and each early line carries a 7 x 7 um MIM capacitor. The clock generator edges note
+has the evidence, the sizes and the clock rows.
+
+One statement above needs correcting. The clock generator alone with 1 pF on each line did not show
+the cost because those loads slow the edges, and the same 1 pF loads added inside the chain cut
+ff_cold from 49,512 to 31,302 iterations. So the clock generator's own edges do explain most of the
+factor between ff_cold and tt, which also answers the question left open above. The ideal phase
+lines now take 24,608 iterations at ff_cold on the current cells, against 19,310 on the cells of the
+earlier runs.
+
+The 25-clock record on the current cells, with the chain's options (trap, trtol=20, klu, one
+thread), run by hand with `rusage all` from the deck that `signoff sim` wrote:
+
+| Run (25 clocks) | Iterations | Time points | Rejected | Analysis time |
+|---|---|---|---|---|
+| ff_cold, landed clock generator | 49,512 | 3,924 | 764 | 166 s |
+| tt, landed clock generator | 14,289 | 2,555 | 440 | 50 s |
+| ff_cold, ideal phase lines with 100 ps edges | 24,608 | 4,788 | 469 | 52 s |
+| ff_cold, new clock generator | 28,018 | 3,172 | 649 | 114 s |
+| tt, new clock generator | 14,099 | 2,560 | 474 | 55 s |
+
+Other simulations shared the machine during these runs, so the iteration counts are the better
+comparison. ff_cold now needs 43 % fewer iterations, twice tt's count instead of 3.5 times, and tt
+is unchanged. Power at tt on the same record went from 3.850 to 3.847 mW.
+
+A `signoff sim` of the full chain at ff_cold on the new clock generator, with four to six other
+simulations sharing the machine, had used 61 CPU minutes after 62 minutes of wall time and had not
+yet finished. The landed cells' ff_cold chain took 85 CPU minutes in the `signoff sim` above, so the
+full record has not yet confirmed the 43 % seen over 25 clocks.

@@ -17,8 +17,8 @@ Subtracting vcm did not separate the two, because the kick itself reaches vcm th
 that tie the sampling plates to vcm in ph1.
 
 ## Fix
-The kick now comes in ph1 of clock 25, before the packet of clock 30, while the loop still repeats
-itself every clock. The bench takes each cell's common mode in clock 25 minus the same 21 ns of
+The kick now comes in clock 25, before the packet of clock 30, while the loop still repeats
+itself every clock. The bench takes each cell's common mode in clock 25 minus the same 17 ns of
 clock 24, which is the common-mode loop's own response to the kick, and prints the same difference
 between clocks 23 and 24 as the floor of the comparison. The rest offset against vcm
 (cell_common_mode) and vcm's accuracy are read as before.
@@ -39,3 +39,27 @@ counted the clocked movement against the end of the same phase, which read 23 to
 compacted layout. With resonator1 extracted, delay_step at tt prints a clock-to-clock floor of
 10.6 mV before the kick (0.10 mV at ss_hot), so at tt the cells' common mode is still moving by that
 much between clocks 23 and 24. The overshoot reads 0 % there, and this was not traced further.
+
+## Kick timing against the phase edges
+The shared measurement now lives in benches/common_mode_kick.ctl, which both delay_step and
+resonator1_step source after they linearize their common-mode vectors.
+
+With the clock generator's smaller early drivers and slower late delay chain (clock generator edges
+note), delay_step read cm_stability at 11.9 % at ss_cold on resonator1's cells (3.8 % on
+resonator2's), against 0.94 % on the revision before. The same bench with only the old clock
+generator read 0.71 %, so the clock generator was the change that mattered. A short run of the
+same deck at ss_cold showed where the kick had been landing. The old comment placed it in ph1, but
+ph2 falls through half of vddd at 1252.2 ns with the old clock generator and at 1252.7 ns with the
+new one, and ph1 rises at 1253.6 and 1254.1 ns. So the kick at 1252 ns came at the very end of ph2,
+0.2 ns before the old edge and 0.7 ns before the new one, and the comparison with clock 24 took in
+how the edge itself moved with the kick, which is not the common-mode loop.
+
+The kick now comes at 1257 ns, about 3 ns after ph1 rises at ss_cold, and the comparison spans the
+next 17 ns, which ends before ph1 falls at every locked corner.
+
+| Run (ss_cold, resonator1 extracted) | Kick (cells 1 to 4) | Undershoot, cells 1 to 4 |
+|---|---|---|
+| `signoff sim` delay_step, kick at 1252 ns, old clock generator | 60, 60, 131, 136 mV | 0.71, 0.71, 0.16, 0.17 % |
+| `signoff sim` delay_step, kick at 1252 ns, new clock generator | 51, 51, 113, 117 mV | 11.3, 11.9, 3.8, 1.6 % |
+| `signoff sim` delay_step, kick at 1255 ns, new clock generator | 43, 40, 92, 94 mV | 0 % on every cell |
+| `signoff sim` delay_step, kick at 1257 ns, new clock generator (kept) | 43, 41, 93, 95 mV | 0 % on every cell |

@@ -119,7 +119,7 @@ in resonator2 at ff_hot_lowv, against -1. This is how resonator1 misses at ss_ho
 ff_hot_lowv is also where ota_small showed its lowest gain in the earlier ota_ac runs (66.0 dB).
 The earlier figures at sf_cold and fs_cold (4.3 % and 3.8 %) were taken with an older ota_small and
 resonator1 extracted, and these runs replace them. resonator1's extraction was not run at the
-crossings. resonator_impulse stays in signoff/pending.
+crossings in these runs (see the last section for the runs on the extraction).
 
 ## Rows with supply and temperature crossed
 Three rows of the project's own now run supply and temperature crossed against each locked corner's
@@ -137,3 +137,28 @@ comparator at ss_hot and ss_cold, with the rows in the configuration. With vdda 
 preamp's output common mode rises with vdda while the latch's PMOS pair runs from vddd, so the pair
 starts nearly off and the decision slows. The regenerative stage now runs from vdda, and only the
 set-reset latch and the output inverters stay on vddd (comparator note).
+
+## On the present cells
+impulse and delay_step ran again at the crossings on the cells of this revision (ota with its
+sinks in 2 um fingers and resonator1 from its extraction, the clock generator with mended early
+lines, resonator2's wider bswitch and narrower tgate NMOS, 5 pF on vbn and vbp, 12 pF on vcm). The
+impulse runs at sf_cold, fs_cold, ss_cold_lowrc and ff_cold_highrc come from the revision before,
+with the same extracted layout but the earlier ota sinks, clock generator and switches. Each is a
+`signoff sim signoff/modulator.toml BENCH --corner C --samples 0 -j 1` in the scratch copy.
+
+| Crossing | impulse, resonator1 | impulse, resonator2 | cell common mode | vcm error | cm overshoot |
+|---|---|---|---|---|---|
+| sf_cold | 1.14 % (before) | 1.45 % (before) | 22.1 mV (below) | 3.9 mV | 0 % |
+| fs_cold | 1.04 % (before) | 1.14 % (before) | 21.2 mV (below) | 4.1 mV | 0 % |
+| ff_hot_lowv | 1.41 % | 1.83 % | 19.2 mV (above) | 7.0 mV | 0 % |
+| ss_hot_highv | 1.16 % | 1.42 % | | | |
+| tt_hot_lowv | 1.26 % | 1.63 % | 14.3 mV (above) | 6.4 mV | 0 % |
+| ss_cold_lowrc | 1.32 % (before) | 1.48 % (before) | 17.4 mV (below) | 2.9 mV | 0 % |
+| ff_cold_highrc | 1.02 % (before) | 1.19 % (before) | 19.9 mV (below) | 5.0 mV | 0 % |
+
+resonator_impulse now holds at every crossing, so the impulse misses above are gone. vcm_accuracy
+holds at the hot 1.62 V crossings with the fifth decoupling capacitor in vcm_divider (7.0 mV at
+ff_hot_lowv, against 10.5 mV with four). cell_common_mode is met at the hot crossings, where
+resonator2's cells had set it, and missed at sf_cold and fs_cold, where resonator1's delay_unit
+sits under vcm as it does at ff_cold (cold common-mode note). Both misses are listed under
+crossings in signoff/pending.

@@ -33,8 +33,9 @@ sits 1.3 to 1.5 mV off, and at the end of ph2 delay_sum_r2's output still moves 
 side), so the loss is small-signal settling, and its rate is set by the input pair's gm, 0.67 mS at
 ss_hot for 32/0.5 at 39 uA (gm/Id of 17).
 
-The switches are not the cause. With every r2 switch at resonator1's sizes (tgate_r1, bswitch_r1)
-the error rose to 10.2 %, from the larger parasitics on the virtual ground and the outputs. More
+The switches were not the cause on the landed OTA. With every r2 switch at resonator1's sizes
+(tgate_r1, bswitch_r1) the error rose to 10.2 %. On the reworked OTA the two switch types pull in
+opposite directions, and the rise came from the transmission gates (see Switch sizes below). More
 DC gain on the NMOS side (sinks at L = 2 um) also did nothing, from 2.47 % to 2.43 % on a faster OTA.
 
 Note that about 0.3 % of the error is not the cell's. The bench feeds vrefp and vrefn through 10 ohm,
@@ -60,7 +61,7 @@ and a small capacitor across the outputs for the margin row.
 | M6, M7 (PMOS cascodes) | 50/0.5 | 44/0.4 |
 | C6, C7 (MIM across the outputs) | none | 5.5 x 5.5 um each (5.2 um in the runs of the table below) |
 
-The sinks (M8 to M13) and the r2 switches are unchanged. ota_small now draws 239 uA at tt against
+The sinks (M8 to M13) and the r2 switches were left as they were in this step. ota_small now draws 239 uA at tt against
 179 uA (M4 and M5 in an operating point at tt), so the two resonator2 OTAs add 120 uA, or about
 0.22 mW from vdda. The whole modulator's 3.37 mW at tt becomes about 3.59 mW, inside the 4 mW limit
 but over the 3.4 mW power target. The chain in a clean-clone CI run then measured 3.57 mW at tt.
@@ -146,3 +147,127 @@ and tt at -40 C and 1.62 V), and resonator2's impulse 1.45, 1.85, 1.05 and 1.43 
 ss_cold and ff_cold (`signoff sim` ota_ac and impulse at each corner). Over ten mismatch samples at
 tt, impulse reads 1.40 to 1.58 % (1.43 to 1.56 % with the 5.2 um squares), from `signoff sim`
 impulse with `--samples 10`.
+
+## Switch sizes
+
+With resonator1 simulated from its extraction, `signoff sim signoff/modulator.toml impulse --corner
+ss_hot` read 2.02 % for resonator2 (impulse2_r2 0.988, impulse2_r4 -0.980) against 1.85 % with
+resonator1 on its schematic, and 1.57 % for resonator1. The row takes the larger of the two, so
+resonator2 set it. The clock generator revision that came into the work tree during these runs moved
+resonator2 to 2.08 % on the same cells.
+
+### Cause
+
+ota_small has no room left under the margin row. Every change that bought DC gain or speed cost
+phase margin in ota_ac, and the larger output capacitors needed to win it back cost more than the
+change gave (table below). Cascodes at 55/0.5 raise the DC gain at ss_hot from 65.1 to 67.4 dB and
+bring the error to 1.74 %, but leave 55.5 deg at ff_cold. With 7.5 um squares for 61.3 deg the
+error is 2.17 %.
+
+The loss that can still be taken is in the r2 switches, and the two kinds pull in opposite
+directions. The boosted NMOS switch (bswitch) sits in series with every transfer (summing plates and
+c3 to the virtual ground, c2 to vcm) and resets c3. At 4/0.15 it cost about 0.2 % at ss_hot, and
+most of that comes back by 8 um. The transmission gate (tgate) did better with a smaller NMOS half
+in every run. At vcm and 1.62 V that half has only 0.72 V of gate drive, so it adds little
+conductance, while its gate and junctions still load the outputs and couple the phase lines onto
+them. We did not separate those two effects.
+
+### Fix
+
+| Device | Was | Now |
+|---|---|---|
+| bswitch M1 (LVT NMOS) | 4/0.15, one finger | 8/0.15, two fingers (bswitch_r1's size) |
+| tgate M1 (LVT NMOS half) | 4/0.15, two fingers | 2/0.15, one finger |
+
+ota_small and the tgate's PMOS half (10/0.35) are unchanged, so the OTA rows and the vdda current
+stay as they were. Note that the heavier boosted lines (bph1e, bph2) now carry 128 um of switch gate
+instead of 96 um, which slows their edges and lowers the boost a little. Resonator1's impulse error
+at ss_hot moves from 1.63 to 1.67 % for that reason, and the boosters draw 4 to 6 uW more from
+vddd in the clockgen bench (72.4 to 77.9 uW at ff_cold).
+
+### Results
+
+Impulse figures come from `signoff sim signoff/modulator.toml impulse --corner C` with resonator1
+extracted, and the "before" figure from the scratch copy described under the attempts below. The
+clockgen, switch_ron and ota_ac figures come from one `signoff sim` of the three benches at the four
+corners, and the "before" clockgen and tgate figures from the same benches on the old switches at the two
+cold corners.
+
+| Bench | Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| impulse | resonator2, before | | 2.08 % | | |
+| impulse | resonator2 | 1.31 % | 1.74 % | 1.01 % | 1.26 % |
+| impulse | resonator1, same runs | 1.19 % | 1.67 % | 1.04 % | 1.30 % |
+| ota_ac | ota_small phase margin (cell unchanged) | 63.3 deg | 65.2 deg | 61.1 deg | 61.0 deg |
+| clockgen | early lead, before | | | 1.268 ns | 0.596 ns |
+| clockgen | early lead | 0.881 ns | 1.270 ns | 1.261 ns | 0.591 ns |
+| clockgen | boosted line rise, before | | | 0.457 ns | 0.231 ns |
+| clockgen | boosted line rise | 0.328 ns | 0.449 ns | 0.483 ns | 0.246 ns |
+| switch_ron | tgate at 0.65, 0.9 and 1.15 V, before | | | 711, 2628, 943 ohm | 221, 263, 425 ohm |
+| switch_ron | tgate at 0.65, 0.9 and 1.15 V | 709, 832, 842 ohm | 1366, 1640, 1019 ohm | 1412, 2722, 943 ohm | 428, 434, 518 ohm |
+
+After these runs the bias cell gained decoupling on vbn and vbp, and ota and the resonator1
+layout changed, in the work tree. On that tree the same command at ss_hot reads 1.80 % for
+resonator2 (impulse2_r2 0.989, impulse2_r4 -0.982) and 1.69 % for resonator1, so the margin under
+1.8 % is gone there and the other corners have not been rerun.
+
+The ota_phase_margin_crossed row reads 60.63 deg at worst (ff process, -40 C, 1.62 V), as before.
+The headroom copy on ota_small still reads 103.4 mV at ss_cold (tail, M3), because the OTA did not
+change.
+
+delay_step at ss_hot, resonator2's cells (cells 3 and 4 of the bench), worst over clocks 30 to 33:
+
+| Figure | before | now |
+|---|---|---|
+| ph2 settling error, delay_sum_r2 | 0.377 % | 0.248 % |
+| ph2 settling error, delay_unit_r2 | 0.288 % | 0.130 % |
+| ph1 settling error, delay_sum_r2 | 0.076 % | 0.211 % |
+| ph1 settling error, delay_unit_r2 | 0.121 % | 0.215 % |
+| ph2 overshoot | 0.001 % | 0.001 % |
+| output common mode from vcm | 13.1 mV | 12.7 mV |
+| common-mode overshoot | 0 % | 0 % |
+
+The bench's own figures are set by resonator1's cells and barely move (settle_err_ph2_pct 0.77 to
+0.78 %, settle_err_ph1_pct 0.347 %, cm_overshoot_pct 4.31 to 3.70 %), except vcm_err_mv, which
+rises from 5.23 to 5.67 mV against its 10 mV limit. Note that the ph1 error of resonator2's cells
+grows while the ph2 error falls by more, so the sum over a clock drops (0.45 to 0.32 % for
+delay_sum_r2 at clock 32). Copies of the deck with one change each split it. The 8 um bswitch alone
+lowers the ph2 error (0.342 and 0.281 %) and leaves the ph1 error where it was (0.082 and 0.109 %).
+The 2 um tgate NMOS alone gives 0.241 and 0.163 % in ph2 and 0.218 and 0.236 % in ph1, so the
+smaller gate moves part of the error from ph2 into ph1. We have not yet checked the signs of the two
+errors, so part of the impulse gain from the smaller gate may be the two cancelling rather than
+better settling. A delay_step run that prints signed errors is the next check.
+
+### Attempts
+
+Variants ran on a copy of the full impulse bench (resonator1 still extracted) in which resonator2's
+cells take their OTA and switches from a generated netlist. On the unchanged cells it read 2.0234 %
+against 2.0235 % from signoff. Lines marked "new clock" ran after the clock generator revision, the
+others before it. ota_ac and headroom ran on matching copies of their decks.
+
+| Change | impulse, resonator2, ss_hot | ota_ac margin at ff_cold | headroom at ss_cold |
+|---|---|---|---|
+| none | 2.02 % (2.08 % new clock) | 61.0 deg | 103.4 mV |
+| cascodes 55/0.5 | 1.74 % | 55.5 deg | 101.4 mV (M5) |
+| cascodes 55/0.5, 7.5 um squares | 2.17 % | 61.3 deg | 101.4 mV (M5) |
+| cascodes 50/0.45, 6.5 um squares | 2.04 % | 61.0 deg | 103.4 mV |
+| input pair 96/0.35 | 2.04 % | 60.4 deg | 105.3 mV |
+| sources 104/0.65 (120 uA) | | 62.5 deg, gain 64.5 dB at ss_hot | 103.3 mV |
+| sources 138/0.75 (127 uA), 5 um squares | | 60.9 deg, gain 64.2 dB at ss_hot | 99.7 mV (M5) |
+| tail 128 uA, sources 115 uA | | 62.5 deg | 105.3 mV |
+| every tgate 1.5 times wider | 2.07 % | | |
+| bswitch 6/0.15 | 1.86 % | | |
+| bswitch 8/0.15 | 1.83 % (1.88 % new clock) | | |
+| bswitch 12/0.15 | 1.82 % | | |
+| bswitch 8/0.15, NMOS sinks and cascodes at L = 1 and 2 um, feedback sinks 12/2 | 2.07 % new clock | 61.2 deg | 103.4 mV |
+| bswitch 8/0.15, tgate NMOS 6/0.15 | 1.94 % | | |
+| bswitch 6/0.15, both tgate halves 0.75 times | 1.91 % | | |
+| bswitch 8/0.15, tgate NMOS 3/0.15 | 1.81 % new clock | | |
+| bswitch 12/0.15, tgate NMOS 3/0.15 | 1.76 % new clock | | |
+| kept: bswitch 8/0.15, tgate NMOS 2/0.15 | 1.74 % new clock | 61.0 deg | 103.4 mV |
+| bswitch 12/0.15, tgate NMOS 2/0.15, on the tree with the bias decoupling | 1.72 % (resonator1 1.80 %) | | |
+
+Longer NMOS devices raised ota_small's DC gain by 1 dB with no cost in margin, but the feedback
+sinks at 12/2 put four times the gate capacitance on the cmfb node, and the error rose. A wider
+bswitch than 8 um still helps resonator2 a little (1.76 against 1.81 % at 3 um gates), but it loads
+the boosted lines that resonator1 shares, and at 12 um resonator1 rose to 1.80 %.

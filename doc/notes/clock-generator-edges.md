@@ -1,0 +1,118 @@
+# Clock generator edges
+
+The clock generator (xschem/clockgen.sch) drives two kinds of line. The late lines (ph1, ph1b, ph2,
+ph2b) carry the transmission gates, the input switches, the cmfb cells, the dac and one booster each, and
+they are heavy. The early lines (ph1e, ph2e) carry only the input of one booster each, and in the
+modulator nothing at all hangs on their complements ph1eb and ph2eb. Each line has its own chain of
+three inverters after the split into true and complement.
+
+## Failing case
+
+Up to this revision every line had the same driver, 12/0.15 NMOS and 40/0.15 PMOS, sized for 1.5 pF
+lines. The chain bench took more than 90 minutes at ff_cold against 42 to 47 minutes at the other
+corners. On the 25-clock record (the chain deck cut at 1.255 us, run by hand with the
+configuration's options and `rusage all`) ff_cold needed 49,512 Newton iterations and tt 14,289.
+
+A step-by-step count from 1.0 to 1.1 us at ff_cold put about 108 iterations on each of nine time
+points a clock, at steps of only 10 to 20 ps, while the points between edges took 3 to 9. Eight of
+the nine sit on the edges of light lines: two at each edge of ph1e and of ph2e (0.45 and 0.51 ns after
+clk rises for ph2e, for example), and one where latch and latchb switch as ph1 falls. The late lines'
+own edges cost 15 to 21 iterations. One more point a clock, about 5 ns after clk falls, took 212
+iterations and does not sit on a clock line.
+
+## Cause
+
+On a line of about 15 fF the 40 um driver switches in 20 to 28 ps (10 to 90 %) at ff_cold, and the
+line's time constant is a few picoseconds. The step the simulator takes is tens to hundreds of
+picoseconds, and with steps that much longer than a node's time constant the trapezoidal rule leaves
+an error that changes sign at every step and hardly decays. The saved waveforms show exactly that
+after each early edge (ph1eb went -60, -8, +14, -2, +5, -3, +3 mV at successive points), and the
+truncation test then rejects and cuts the step over and over. A stronger driver shortens the time
+constant, so the fast cold corners ring longest. That fits the earlier runs of the run-time note
+(ff at 27 C 13,880 iterations, tt at -40 C 30,806), although the new cell was not run at those two
+points.
+
+The same edges pushed the lines past the rails. With the landed drivers the early lines overshot
+vddd by up to 72 mV at ff_cold and undershot ground by 25 mV in a copy of the clockgen bench without
+the early lines' wire, as in the chain. That is the ringing of the input-switch stress note, which set
+vmax_v to 2.062 V at ff_cold on the boosters' first inverter.
+
+These runs separate the cause (25-clock record at ff_cold, same options throughout):
+
+| Run | Iterations | Time points | Rejected |
+|---|---|---|---|
+| landed clock generator | 49,512 | 3,924 | 764 |
+| ideal phase lines, 100 ps edges, no clock generator | 24,608 | 4,788 | 469 |
+| 1 pF on each of the eight lines | 31,302 | 3,440 | 569 |
+| early drivers 1/2.5 um, no load added | 37,466 | 3,198 | 535 |
+| early drivers 1/2.5 um, 5 x 5 um MIM on each early line | 29,238 | 3,029 | 521 |
+| as above, late drivers also cut to 6/20 um | 29,582 | 2,923 | 440 |
+| early drivers 2/5 um, 7 x 7 um MIM | 28,492 | 3,229 | 654 |
+
+Smaller drivers alone help only in part, because a light line is still a stiff node. A defined load
+on the early lines is what removes the ringing, and the late drivers make no difference.
+
+## Fix
+
+The early chains now use 0.5/1.2, 0.7/1.7 and 2/8 um stages at L = 0.15, and each of the four early
+lines carries a 7 x 7 um MIM capacitor (about 0.1 pF). An early edge then takes about 0.2 ns at
+ff_cold and 0.4 ns at ss_cold. The slower early fall ate into the early lead at ff_cold (0.36 ns),
+so the four delay inverters of the late path go from L = 0.6 to L = 0.75, which brings the lead
+back to 0.60 ns. The late lines keep their drivers. The 5 fF wire estimates in the early chains are
+dropped along with the big drivers they belonged to.
+
+## Results
+
+The 25-clock record, with the same deck and options as above:
+
+| Run | Corner | Iterations | Time points | Rejected |
+|---|---|---|---|---|
+| landed clock generator | ff_cold | 49,512 | 3,924 | 764 |
+| new clock generator | ff_cold | 28,018 | 3,172 | 649 |
+| landed clock generator | tt | 14,289 | 2,555 | 440 |
+| new clock generator | tt | 14,099 | 2,560 | 474 |
+
+The clock rows, each from `signoff sim signoff/modulator.toml clockgen --corner C` (the landed cell
+at tt and ss_cold from the same bench deck run by hand with the same cells):
+
+| Corner | Cell | nonoverlap_min_ns | nonoverlap_max_ns | early_lead_min_ns | window_ns | clockgen_power_uw |
+|---|---|---|---|---|---|---|
+| tt | landed | 0.867 | 0.912 | 0.721 | 24.09 | 163.1 |
+| tt | new | 0.906 | 0.938 | 0.889 | 24.09 | 165.5 |
+| ss_hot | landed | 1.223 | 1.288 | 1.064 | 23.73 | 133.5 |
+| ss_hot | new | 1.276 | 1.337 | 1.281 | 23.72 | 138.7 |
+| ss_cold | landed | 1.264 | 1.324 | 1.052 | 23.68 | 121.1 |
+| ss_cold | new | 1.319 | 1.396 | 1.268 | 23.67 | 127.5 |
+| ff_cold | landed | 0.628 | 0.662 | 0.485 | 24.33 | 195.4 |
+| ff_cold | new | 0.652 | 0.671 | 0.596 | 24.33 | 193.7 |
+
+The limits are 0.5 and 1.5 ns on the non-overlap, 0.3 ns on the early lead and 21 ns on the window.
+The tightest margin is now the non-overlap at ss_cold, 0.10 ns under its limit, where the slower
+early rise adds to the gap.
+
+Every clock row holds at the four corners. The chain's power at tt on the 25-clock record went from
+3.850 to 3.847 mW, because the capacitors add less than the smaller early drivers save in their
+own capacitance. The clockgen bench, which also loads each early line with 50 fF of wire, reads 2.4 uW
+more at tt (165.5 against 163.1 uW).
+
+The ideal phase lines take 24,608 iterations on the same record, so about 3,400 are still spent on
+the clock generator's account. The latch and latchb lines are light as well, and one 108-iteration
+point a clock sat on their edge, but a scratch copy with a 5 x 5 um MIM capacitor on each of them
+took 28,831 iterations, so the rest is not there.
+
+## Phase lines past the rails
+
+The early lines now stay closer to the rails. In the clockgen bench at ff_cold their overshoot over
+vddd fell from 64 to 25 mV and their dip below ground from 23 to 12 mV, and with the early lines'
+wire removed, as in the chain, from 72 to 35 mV and from 25 to 17 mV. The late lines are unchanged
+(44 mV over vddd and 19 mV under ground on the bench).
+
+`signoff sim signoff/modulator.toml stress --corner ff_cold` still misses device_voltage, with
+vmax_v at 2.059 V against 1.98 V. The boosters' first inverter on the early lines now reads 2.002 V
+from gate to source, against 2.074 V on the cells of the input-switch stress note. The largest figure moved to M2 of the
+booster on ph2, a late line. A copy of the stress deck that printed each line's extremes per run
+shows ph2 reaching 79 mV below ground with vddd at its full 1.98 V in run 2 (vddd up first, vdda
+ramping from 20 us). In runs 0 and 1 the late lines also dip by about 0.1 V, but only while vddd is
+still ramping, so their figure there stays near 1.99 V. The input switch's gate dips
+as well, which sets 2.032 V on M2 and M9. Holding ff_cold to 1.98 V therefore needs the late lines
+and their loads looked at next, along with the input switch's own dip.
