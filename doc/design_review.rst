@@ -198,8 +198,9 @@ in signoff/pending until it is covered.
      - The power table summed to 4.09 mW, over the 4 mW row.
      - serious
      - Table rebuilt from the chain's measured split per supply: 3.4 mW at tt.
-     - power at tt (chain.power_mw): 3.57 mW in a clean-clone CI run, after ota_small took 0.22 mW
-       more for resonator2's settling, so the 3.4 mW target is missed while the 4 mW row holds.
+     - power at tt (chain.power_mw): 3.85 mW in a clean-clone CI run, after ota_small and then
+       resonator1's ota took more current for their settling, so the 3.4 mW target is missed while
+       the 4 mW row holds.
    * - D13
      - Boosting to vcm + vddd put 2.12 V (2.34 V in overload) from gate to source at ff_cold.
      - serious
@@ -225,4 +226,5 @@ in signoff/pending until it is covered.
        per-finger devices, which tripled the load time, are merged back (make pex).
      - The chain run-time note and the README. The early phase lines, driven far harder than
        their load needed, made the cold corners ring in the integrator; with them mended the
-       25-clock ff_cold record takes 43 % fewer iterations.
+       25-clock ff_cold record takes 43 % fewer iterations, and a clean-clone CI run took 76
+       minutes with the ff_cold chain at 75.

@@ -24,22 +24,22 @@ The model and logic rows are not built yet.
 
 | Row | Limit | Figure | Source and run |
 |---|---|---|---|
-| function_typical: I/Q level of a -6 dBFS tone at 5.078125 MHz | -7 to -5 dBFS | -6.49 dBFS at tt | extracted ota and resonator1, chain in the modulator configuration's `signoff run` (clean-clone CI) |
-| function_corners: in-band SNDR, 1024-clock record | 55 dB | 64.9 dB worst (ss_hot); 66.2 dB at tt, 71.4 dB at ss_cold; ff_cold did not finish within the chain's 100-minute limit (69.1 dB in a `signoff sim` with the ota before its rework) | the same run |
-| power | 4 mW at tt | 3.85 mW (3.43 and 3.37 mW at ss_hot and ss_cold) | the same run |
+| function_typical: I/Q level of a -6 dBFS tone at 5.078125 MHz | -7 to -5 dBFS | -6.48 dBFS at tt | extracted ota and resonator1, chain in the modulator configuration's `signoff run` (clean-clone CI of this revision) |
+| function_corners: in-band SNDR, 1024-clock record | 55 dB | 57.9 dB worst (ff_cold); 63.8 dB at tt, 69.7 dB at ss_hot, 74.8 dB at ss_cold | the same run |
+| power | 4 mW at tt | 3.85 mW (3.44, 3.38 and 4.25 mW at ss_hot, ss_cold and ff_cold) | the same run |
 | ota_dc_gain, ota_ugf, ota_phase_margin (drawn ota) | 60 dB, 80 MHz, 60 deg | 65.9 dB worst (ff, 85 C, 1.62 V), 312.7 MHz at ss_hot, 62.5 deg worst (ff, -40 C, 1.62 V) | extracted, `signoff sim` ota_ac at every corner with its supply and temperature crossings |
-| resonator_impulse (own row) | 2 % | 1.79 % worst (resonator2 at ss_hot; resonator1 1.69 % there); resonator2 1.31, 1.01 and 1.26 % and resonator1 1.19, 1.04 and 1.30 % at tt, ss_cold and ff_cold; 1.83 % worst over the crossings | extracted resonator1, `signoff sim` impulse at each corner (resonator2 settling and crossed-corner notes) |
+| resonator_impulse (own row) | 2 % | 1.79 % worst (resonator2 at ss_hot; resonator1 1.69 % there), 1.32, 1.09 and 1.28 % at tt, ss_cold and ff_cold; 1.83 % worst over the crossings | extracted resonator1, the same run; crossings from `signoff sim` (resonator2 settling and crossed-corner notes) |
 | dm_stability, cm_stability (drawn resonator1) | 10 % | 0.015 % (ff_cold) and 2.8 % (ss_cold) worst | extracted, resonator1 configuration's `signoff run` (clean-clone CI), SIGNOFF PASS |
-| dm_stability, cm_stability, cell_common_mode, vcm_accuracy (all four cells) | 10 %, 10 %, 20 mV, 10 mV | at tt, ss_cold and ff_cold: 1.07 % and 0 % worst, 3.9 mV worst; cell_common_mode 17.7 mV at tt, 15.5 mV at ss_cold and 23.3 mV at ff_cold (missed on delay_unit_r1, pending) | extracted resonator1, `signoff sim` delay_step (cold common-mode note) |
+| dm_stability, cm_stability, cell_common_mode, vcm_accuracy (all four cells) | 10 %, 10 %, 20 mV, 10 mV | 1.07 % and 0 % worst, vcm 5.2 mV worst; cell_common_mode 17.7, 13.0 and 15.5 mV at tt, ss_hot and ss_cold and 23.3 mV at ff_cold (missed on delay_unit_r1, pending) | extracted resonator1, delay_step in the same run (cold common-mode note) |
 | resonator1 layout | DRC clean, LVS match | 0 errors, LVS match; resonator1 163,630 um2, ota 6,690 um2 | resonator1 configuration, `--only lvs,drc` |
 | device_voltage (own, ss_cold and ff_cold) | 1.98 V | 1.880 V at ss_cold (before the ota rework); 2.051 V at ff_cold (missed: the late line ph2 dips below ground at its edge) | schematic, `signoff sim` stress (clock generator edges note) |
-| bias_startup, bias_startup_crossed (own) | 5 us | 0.55 us worst at tt and ss_hot over 1.62 and 1.98 V, -40 and 85 C | `signoff sim` startup |
+| bias_startup, bias_startup_crossed (own) | 5 us | 0.85 us at ss_hot, 0.92 us worst over 1.62 and 1.98 V, -40 and 85 C | the same run |
 | ota_headroom (own row, ss_cold) | 100 mV | 104.8 mV; 8.6 mV at ss_hot (missed, own row ota_headroom_hot) | extracted ota, headroom |
 | clock rows (own) | 0.5 to 1.5 ns, 0.3 ns lead, 21 ns window | non-overlap 0.65 to 1.40 ns, lead 0.59 ns worst at the switch thresholds, window 23.7 ns at ss_cold | schematic, `signoff sim` clockgen at every corner (clock generator edges note) |
 | comparator_decision, kickback, moving input, crossed decision (own) | 5 ns, 2 mV | 3.28 ns worst (ss_cold), 0.23 mV; moving input 3.29 ns; 3.28 ns worst crossed | schematic, comparator at every corner (comparator note) |
 | ota_phase_margin_crossed (own) | 60 deg | 60.6 deg, ota_small on ff at -40 C and 1.62 V | `signoff sim` ota_ac at every corner |
-| resonator_impulse_mismatch (own, ten seeds at tt) | 2 % | 1.52 % worst (resonator2; resonator1 1.21 %) | extracted resonator1, `signoff sim` impulse with ten samples |
-| comparator offset over ten seeds (own) | 30 mV, 3 sigma | 14.4 mV (sigma 4.8 mV) | schematic, comparator_offset at tt |
+| resonator_impulse_mismatch (own, ten seeds at tt) | 2 % | 1.48 % worst | extracted resonator1, the same run |
+| comparator offset over ten seeds (own) | 30 mV, 3 sigma | 13.7 mV above and 14.9 mV below the mean | schematic, comparator_offset at tt in the same run |
 | peak_sndr, dynamic_range, sfdr, idle_noise_mismatch, model_agreement | see the specification | not built | the model comes later |
 | logic rows (bench, reset test, slack, routing) | 0 failures, 0 unknowns, no negative slack | not built | the logic bench and flow come later |
 
@@ -55,12 +55,19 @@ the 0.3 % settling target of each delay cell, which delay_step reads at up to 0.
 figure also takes in the capacitor ratios that the extraction shifts. The chain's truncation
 tolerance misses its own 0.1 % check (truncation-tolerance note).
 
-CI misses the specification's 30-minute aim by about an hour. The four chains (1,100 clocks each)
-set its length, and ff_cold is the longest. CI on the revision before this one passed in 113
-minutes, with the ff_cold chain taking most of it. The clock generator's early phase lines were
-driven far harder than their load needed, and at the cold corners their edges made the integrator
-ring and reject time points; with them mended the 25-clock ff_cold record takes 43 % fewer Newton
-iterations (clock generator edges note). The chain's limit stays at 120 minutes.
+CI misses the specification's 30-minute aim by about 46 minutes. A clean-clone run of `.ci/run`
+on this revision, with an empty HOME, took 76 minutes, inside the 90 minutes that CI allows. The four
+chains (1,100 clocks each) set its length: 41 minutes at tt and ss_hot, 50 at ss_cold and 75 at
+ff_cold, with up to ten simulations sharing the eight cores. ff_cold had passed 100 minutes on the
+revision before. The clock generator's early phase lines were driven far harder than their load
+needed, and at the cold corners their edges made the integrator ring and reject time points; with
+them mended the 25-clock ff_cold record takes 43 % fewer Newton iterations (clock generator edges
+note). The chain's limit stays at 120 minutes.
+
+Note that the ff_cold chain's SNDR fell to 57.9 dB in that run, against 65 to 69 dB on earlier
+revisions, while the other corners moved by a few dB either way. Its noise between 4 and 6 MHz sits
+about 9 dB above the other corners' in the same run, so the notch is shallower there. The cause is
+not traced yet (chain run-time note).
 
 ## Tools and commands
 
@@ -72,7 +79,7 @@ matplotlib for the tests and plots).
 
 | Command | What it does |
 |---|---|
-| `make chain` | runs the whole modulator on transistors at typical (-6 dBFS at 5.078125 MHz, 1024 clocks after warm-up, about 28 minutes), prints sndr_db, iq_dbfs and power_mw, and writes doc/spectrum_tt.png |
+| `make chain` | runs the whole modulator on transistors at typical (-6 dBFS at 5.078125 MHz, 1024 clocks after warm-up, about 30 to 40 minutes), prints sndr_db, iq_dbfs and power_mw, and writes doc/spectrum_tt.png |
 | `make layout` | draws ota and resonator1 into build/gds/ and writes resonator1's netlist for LVS |
 | `make pex` | extracts ota and resonator1 (C only) into build/pex/, with each device's fingers merged into one instance, for the modulator's benches |
 | `make trtol` | compares the chain's truncation tolerance with the default at tt and ff_cold |

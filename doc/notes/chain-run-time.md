@@ -175,6 +175,24 @@ comparison. ff_cold now needs 43 % fewer iterations, twice tt's count instead of
 is unchanged. Power at tt on the same record went from 3.850 to 3.847 mW.
 
 A `signoff sim` of the full chain at ff_cold on the new clock generator, with four to six other
-simulations sharing the machine, had used 61 CPU minutes after 62 minutes of wall time and had not
-yet finished. The landed cells' ff_cold chain took 85 CPU minutes in the `signoff sim` above, so the
-full record has not yet confirmed the 43 % seen over 25 clocks.
+simulations sharing the machine, had used 61 CPU minutes after 62 minutes of wall time when it was
+stopped unfinished. The CI run below gives the full record's time.
+
+A clean-clone run of `.ci/run` with an empty HOME on the revision with the new clock generator
+(and, in the same revision, ota's sinks at the bias cell's finger width, resonator2's switches
+resized and more decoupling on vbn, vbp and vcm) passed in 76 minutes. The chains started together
+and took these times, with up to ten simulations sharing the eight cores for most of the first 50
+minutes:
+
+| Corner | Chain time | sndr_db | power_mw |
+|---|---|---|---|
+| tt | 41 min | 63.83 | 3.85 |
+| ss_hot | 41 min | 69.68 | 3.44 |
+| ss_cold | 50 min | 74.79 | 3.38 |
+| ff_cold | 75 min | 57.88 | 4.25 |
+
+ff_cold took 75 minutes against more than 100 in the run before, which fits the 25-clock record
+(the analysis time there fell from 166 s to 114 s). Its SNDR fell to 57.88 dB, against 65 to 69 dB
+on earlier revisions, and its noise between 4 and 6 MHz sits about 9 dB above that of the other
+corners in the same run, so the notch is shallower at ff_cold. Which of the revision's changes did
+this, or whether trtol=20 lets it through, has not been run apart.

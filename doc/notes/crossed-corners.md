@@ -142,8 +142,9 @@ set-reset latch and the output inverters stay on vddd (comparator note).
 impulse and delay_step ran again at the crossings on the cells of this revision (ota with its
 sinks in 2 um fingers and resonator1 from its extraction, the clock generator with mended early
 lines, resonator2's wider bswitch and narrower tgate NMOS, 5 pF on vbn and vbp, 12 pF on vcm). The
-impulse runs at sf_cold, fs_cold, ss_cold_lowrc and ff_cold_highrc come from the revision before,
-with the same extracted layout but the earlier ota sinks, clock generator and switches. Each is a
+impulse runs at sf_cold, fs_cold, ss_cold_lowrc and ff_cold_highrc, and delay_step at ss_hot_highv,
+come from the revision before, with the same extracted layout but the earlier ota sinks, clock
+generator and switches. Each is a
 `signoff sim signoff/modulator.toml BENCH --corner C --samples 0 -j 1` in the scratch copy.
 
 | Crossing | impulse, resonator1 | impulse, resonator2 | cell common mode | vcm error | cm overshoot |
@@ -151,7 +152,7 @@ with the same extracted layout but the earlier ota sinks, clock generator and sw
 | sf_cold | 1.14 % (before) | 1.45 % (before) | 22.1 mV (below) | 3.9 mV | 0 % |
 | fs_cold | 1.04 % (before) | 1.14 % (before) | 21.2 mV (below) | 4.1 mV | 0 % |
 | ff_hot_lowv | 1.41 % | 1.83 % | 19.2 mV (above) | 7.0 mV | 0 % |
-| ss_hot_highv | 1.16 % | 1.42 % | | | |
+| ss_hot_highv | 1.16 % | 1.42 % | 12.5 mV (before) | 4.6 mV (before) | 0 % (before, kick at 1252 ns) |
 | tt_hot_lowv | 1.26 % | 1.63 % | 14.3 mV (above) | 6.4 mV | 0 % |
 | ss_cold_lowrc | 1.32 % (before) | 1.48 % (before) | 17.4 mV (below) | 2.9 mV | 0 % |
 | ff_cold_highrc | 1.02 % (before) | 1.19 % (before) | 19.9 mV (below) | 5.0 mV | 0 % |
