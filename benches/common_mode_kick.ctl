@@ -3,9 +3,12 @@
 * The phase edges move every common mode each clock. Before the packet the loop repeats itself
 * every clock, so clock 24 stands in for clock 25 without the kick, and the difference is the
 * common-mode loop's own response. Clock 23 against clock 24 gives the floor of this comparison.
+* The caller linearizes cm1 to cm<ncells> before sourcing this script, because source loads the
+* script as a new circuit and linearize would then lose the transient's step.
+* The comparison ends 24 ns into the kicked clock, before ph1 falls at every corner.
 let dt = time[1] - time[0]
 let kicked_from = floor(tkick/dt + 0.5)
-let span = floor(17n/dt + 0.5)
+let span = floor((floor(tkick/50n)*50n + 24n - tkick)/dt + 0.5)
 let settled = floor(2n/dt + 0.5)
 let period = floor(50n/dt + 0.5)
 let kicked_to = kicked_from + span

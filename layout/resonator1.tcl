@@ -198,10 +198,13 @@ proc ota {} {
     set y(cmsink) [expr {$y(ncasc) - $height(ncasc)}]
     set y(sink) [expr {$y(cmsink) - $height(cmsink)}]
     set active_bottom [expr {min($y(tail) - $height(tail), $y(sink) - $height(sink))}]
+    # zero resistors beside the active area, platep and platen at their bottom ends
+    set zero_y [expr {$active_bottom + $zero_half_y - 0.5}]
+    set plate_y [expr {$zero_y - $zero_l / 2.0 - 1.0}]
+
     # A bottom plate keeps 1.2 um from other metal 3, and the capacitor sits just under the sinks,
     # low enough that the strap from the resistor's foot crosses its top plate.
-    set foot_y [expr {$active_bottom + $zero_half_y - 0.5 - $zero_l / 2.0 - 1.0}]
-    set cap_y [expr {min($y(sink) - $height(sink) - 0.2 - $cap_top, $foot_y + $cap_top - 1.3)}]
+    set cap_y [expr {min($y(sink) - $height(sink) - 0.2 - $cap_top, $plate_y + $cap_top - 1.3)}]
     set rail_y [expr {min($active_bottom - 1.2, $cap_y + $cap_bottom - 1.2)}]
 
     # row centres
@@ -419,10 +422,8 @@ proc ota {} {
         lappend span(out) $yb
     }
 
-    # zero resistors, platep and platen at the bottom ends
+    # zero resistors and their straps
     # The output strap keeps 0.85 um from the bias lines and their stacks at gate_x.
-    set zero_y [expr {$active_bottom + $zero_half_y - 0.5}]
-    set plate_y [expr {$zero_y - $zero_l / 2.0 - 1.0}]
     set head [expr {$zero_y + $zero_l / 2.0 + 1.0}]
     set out_strap {}
     foreach offset {0 0.35 -0.35 0.7 -0.7} {
