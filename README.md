@@ -24,20 +24,20 @@ The model and logic rows are not built yet.
 
 | Row | Limit | Figure | Source and run |
 |---|---|---|---|
-| function_typical: I/Q level of a -6 dBFS tone at 5.078125 MHz | -7 to -5 dBFS | -6.48 dBFS at tt | extracted ota and resonator1, chain in the modulator configuration's `signoff run` (clean-clone CI of this revision) |
+| function_typical: I/Q level of a -6 dBFS tone at 5.078125 MHz | -7 to -5 dBFS | -6.48 dBFS at tt | extracted ota and resonator1, chain in the modulator configuration's `signoff run` (clean-clone CI of e6f4ace; the commits after it change only documents, the OTA drawing script without moving a shape and the kick script without moving a figure) |
 | function_corners: in-band SNDR, 1024-clock record | 55 dB | 57.9 dB worst (ff_cold); 63.8 dB at tt, 69.7 dB at ss_hot, 74.8 dB at ss_cold | the same run |
 | power | 4 mW at tt | 3.85 mW (3.44, 3.38 and 4.25 mW at ss_hot, ss_cold and ff_cold) | the same run |
-| ota_dc_gain, ota_ugf, ota_phase_margin (drawn ota) | 60 dB, 80 MHz, 60 deg | 65.9 dB worst (ff, 85 C, 1.62 V), 312.7 MHz at ss_hot, 62.5 deg worst (ff, -40 C, 1.62 V) | extracted, `signoff sim` ota_ac at every corner with its supply and temperature crossings |
+| ota_dc_gain, ota_ugf, ota_phase_margin (both OTAs) | 60 dB, 80 MHz, 60 deg | 65.1 dB worst, 230 MHz and 65.2 deg at ss_hot (ota_small; ota 66.4 dB, 306 MHz and 72.6 deg); 60.96 deg worst over the corners (ota_phase_margin_all, ff_cold) | ota extracted, ota_small schematic, the same run |
 | resonator_impulse (own row) | 2 % | 1.79 % worst (resonator2 at ss_hot; resonator1 1.69 % there), 1.32, 1.09 and 1.28 % at tt, ss_cold and ff_cold; 1.83 % worst over the crossings | extracted resonator1, the same run; crossings from `signoff sim` (resonator2 settling and crossed-corner notes) |
-| dm_stability, cm_stability (drawn resonator1) | 10 % | 0.015 % (ff_cold) and 2.8 % (ss_cold) worst | extracted, resonator1 configuration's `signoff run` (clean-clone CI), SIGNOFF PASS |
+| dm_stability, cm_stability (drawn resonator1) | 10 % | 0.006 % (ff_cold) and 0 % worst | extracted, resonator1 configuration's `signoff run` in the same CI run, SIGNOFF PASS |
 | dm_stability, cm_stability, cell_common_mode, vcm_accuracy (all four cells) | 10 %, 10 %, 20 mV, 10 mV | 1.07 % and 0 % worst, vcm 5.2 mV worst; cell_common_mode 17.7, 13.0 and 15.5 mV at tt, ss_hot and ss_cold and 23.3 mV at ff_cold (missed on delay_unit_r1, pending) | extracted resonator1, delay_step in the same run (cold common-mode note) |
-| resonator1 layout | DRC clean, LVS match | 0 errors, LVS match; resonator1 163,630 um2, ota 6,690 um2 | resonator1 configuration, `--only lvs,drc` |
-| device_voltage (own, ss_cold and ff_cold) | 1.98 V | 1.880 V at ss_cold (before the ota rework); 2.051 V at ff_cold (missed: the late line ph2 dips below ground at its edge) | schematic, `signoff sim` stress (clock generator edges note) |
+| resonator1 layout | DRC clean, LVS match | 0 errors, LVS match; resonator1 163,630 um2, ota 6,690 um2 | resonator1 configuration in the same CI run |
+| device_voltage (own, ss_cold and ff_cold) | 1.98 V | 1.811 V at ss_cold; 2.051 V at ff_cold (missed: the late line ph2 dips below ground at its edge) | schematic, stress in the same run (clock generator edges note) |
 | bias_startup, bias_startup_crossed (own) | 5 us | 0.85 us at ss_hot, 0.92 us worst over 1.62 and 1.98 V, -40 and 85 C | the same run |
-| ota_headroom (own row, ss_cold) | 100 mV | 104.8 mV; 8.6 mV at ss_hot (missed, own row ota_headroom_hot) | extracted ota, headroom |
-| clock rows (own) | 0.5 to 1.5 ns, 0.3 ns lead, 21 ns window | non-overlap 0.65 to 1.40 ns, lead 0.59 ns worst at the switch thresholds, window 23.7 ns at ss_cold | schematic, `signoff sim` clockgen at every corner (clock generator edges note) |
-| comparator_decision, kickback, moving input, crossed decision (own) | 5 ns, 2 mV | 3.28 ns worst (ss_cold), 0.23 mV; moving input 3.29 ns; 3.28 ns worst crossed | schematic, comparator at every corner (comparator note) |
-| ota_phase_margin_crossed (own) | 60 deg | 60.6 deg, ota_small on ff at -40 C and 1.62 V | `signoff sim` ota_ac at every corner |
+| ota_headroom (own row, ss_cold) | 100 mV | 104.8 mV; 8.7 mV at ss_hot (missed, own row ota_headroom_hot) | extracted ota, headroom in the same run |
+| clock rows (own) | 0.5 to 1.5 ns, 0.3 ns lead, 21 ns window | non-overlap 0.65 to 1.39 ns, lead 0.59 ns worst at the switch thresholds, window 23.7 ns at ss_cold | schematic, clockgen in the same run (clock generator edges note) |
+| comparator_decision, kickback, moving input, crossed decision (own) | 5 ns, 2 mV | 3.28 ns worst (ss_cold), 0.23 mV; moving input 3.29 ns; 3.28 ns worst crossed | schematic, comparator in the same run (comparator note) |
+| ota_phase_margin_crossed (own) | 60 deg | 60.6 deg, ota_small on ff at -40 C and 1.62 V | the same run |
 | resonator_impulse_mismatch (own, ten seeds at tt) | 2 % | 1.48 % worst | extracted resonator1, the same run |
 | comparator offset over ten seeds (own) | 30 mV, 3 sigma | 13.7 mV above and 14.9 mV below the mean | schematic, comparator_offset at tt in the same run |
 | peak_sndr, dynamic_range, sfdr, idle_noise_mismatch, model_agreement | see the specification | not built | the model comes later |
