@@ -9,6 +9,13 @@ delay_step: step response of the four delay cells in their resonators, ph2 trans
 * The common mode takes about 1 us to settle from the operating point, so the steps wait for clock 30.
 * Clock 30 carries a full-scale input sample and a DAC packet into both resonators, and the ring then
 * swings every cell by 0.1 to 0.75 V differential in clocks 30 to 33.
+* Clocks 36 to 40 carry three more packets that bring both rings back to rest. Clocks 42 to 47 then
+* swing resonator2's cells from rest to about +55, -75 and +110 mV, so each later step crosses zero
+* from a held value of the other sign. Each output then ends between 0.8 and 0.95 V, where a
+* transmission gate in series with c2 is weakest at ss_cold. The inputs come from the loop's
+* difference equations. A step that stops short of zero from the same side passes its final value
+* on the way, because c2 starts each ph2 empty, and would read as overshoot. The ring's last steps
+* in clocks 41 and 42 do that, so the transfers are judged in clocks 30 to 33 and 43 to 47.
 
 vdda_src vdda 0 {vdd}
 vddd_src vddd 0 {vddd}
@@ -32,17 +39,32 @@ cwbph1e bph1e 0 100f
 cwbph2 bph2 0 100f
 cwbph2e bph2e 0 100f
 
-* input: -0.5 V differential during ph1 of clock 30, through 50 ohm. With bit high the DAC packet
-* into resonator1 is -3/8 of 0.5 V, so the input adds to it; +0.5 V would cancel it.
-vinp_src vinps 0 pwl(0 0.9 1500n 0.9 1500.2n 0.65 1526.2n 0.65 1526.4n 0.9)
-vinn_src vinns 0 pwl(0 0.9 1500n 0.9 1500.2n 1.15 1526.2n 1.15 1526.4n 0.9)
+* input through 50 ohm, differential volts in ph1 of each clock: -0.5 in clocks 30, 36 and 38,
+* +0.5 in 40, then 0.375, -0.375, -0.25, 0.5, -0.25 and 0.5 in clocks 42 to 47. With bit high the
+* DAC packet into resonator1 is -3/8 of 0.5 V, so -0.5 V adds to it and +0.5 V cancels it.
+vinp_src vinps 0 pwl(0 0.9 1500n 0.9 1500.2n 0.65 1526.2n 0.65 1526.4n 0.9 1800n 0.9 1800.2n 0.65 1826.2n 0.65
++ 1826.4n 0.9 1900n 0.9 1900.2n 0.65 1926.2n 0.65 1926.4n 0.9 2000n 0.9 2000.2n 1.15 2026.2n 1.15
++ 2026.4n 0.9 2100n 0.9 2100.2n 1.0875 2126.2n 1.0875 2126.4n 0.9 2150n 0.9 2150.2n 0.7125 2176.2n 0.7125
++ 2176.4n 0.9 2200n 0.9 2200.2n 0.775 2226.2n 0.775 2226.4n 0.9 2250n 0.9 2250.2n 1.15 2276.2n 1.15
++ 2276.4n 0.9 2300n 0.9 2300.2n 0.775 2326.2n 0.775 2326.4n 0.9 2350n 0.9 2350.2n 1.15 2376.2n 1.15
++ 2376.4n 0.9)
+vinn_src vinns 0 pwl(0 0.9 1500n 0.9 1500.2n 1.15 1526.2n 1.15 1526.4n 0.9 1800n 0.9 1800.2n 1.15 1826.2n 1.15
++ 1826.4n 0.9 1900n 0.9 1900.2n 1.15 1926.2n 1.15 1926.4n 0.9 2000n 0.9 2000.2n 0.65 2026.2n 0.65
++ 2026.4n 0.9 2100n 0.9 2100.2n 0.7125 2126.2n 0.7125 2126.4n 0.9 2150n 0.9 2150.2n 1.0875 2176.2n 1.0875
++ 2176.4n 0.9 2200n 0.9 2200.2n 1.025 2226.2n 1.025 2226.4n 0.9 2250n 0.9 2250.2n 0.65 2276.2n 0.65
++ 2276.4n 0.9 2300n 0.9 2300.2n 1.025 2326.2n 1.025 2326.4n 0.9 2350n 0.9 2350.2n 0.65 2376.2n 0.65
++ 2376.4n 0.9)
 rinp vinps vinp 50
 rinn vinns vinn 50
 
-* DAC: bit and bitb both low leave the plates at vcm, so only clock 30 carries a packet. A constant
+* DAC: bit and bitb both low leave the plates at vcm, so clocks 0 to 29 carry no packet. A constant
 * bit would drive both undamped resonators from the start and clip resonator2 before clock 30.
-vbit bits 0 pwl(0 0 1487.5n 0 1487.7n {vddd} 1537.5n {vddd} 1537.7n 0)
-vbitb bitbs 0 0
+* Packets: bit in clocks 30, 36, 40, 45 and 47, bitb in clocks 38, 42 and 44.
+vbit bits 0 pwl(0 0 1487.5n 0 1487.7n {vddd} 1537.5n {vddd} 1537.7n 0 1787.5n 0 1787.7n {vddd} 1837.5n {vddd}
++ 1837.7n 0 1987.5n 0 1987.7n {vddd} 2037.5n {vddd} 2037.7n 0 2237.5n 0 2237.7n {vddd} 2287.5n {vddd}
++ 2287.7n 0 2337.5n 0 2337.7n {vddd} 2387.5n {vddd} 2387.7n 0)
+vbitb bitbs 0 pwl(0 0 1887.5n 0 1887.7n {vddd} 1937.5n {vddd} 1937.7n 0 2087.5n 0 2087.7n {vddd} 2137.5n {vddd}
++ 2137.7n 0 2187.5n 0 2187.7n {vddd} 2237.5n {vddd} 2237.7n 0)
 rbit bits dbit 100
 rbitb bitbs dbitb 100
 xdac dbit dbitb ph1 ph1b ph2 ph2b vrefp vrefn vcm dp1 dn1 dp2 dn2 vdda 0 vddd 0 dac
@@ -72,7 +94,7 @@ ck4n kick r2n 100f
 .save v(ph1) v(ph1e) v(ph2) v(ph2e) v(vinp) v(vinn) v(dp1) v(dn1) v(dp2) v(dn2)
 .save v(vcm) v(xres1.sump) v(xres1.sumn) v(r1p) v(r1n) v(qp) v(qn) v(r2p) v(r2n)
 .control
-tran 0.1n 1830n
+tran 0.1n 2430n
 let cell1 = v(xres1.sump) - v(xres1.sumn)
 let cell2 = v(r1p) - v(r1n)
 let cell3 = v(qp) - v(qn)
@@ -108,12 +130,13 @@ while c < 5
   let c = c + 1
 end
 
-* clocks 30 to 33: ph2 transfer, then the ph1 hold of the next clock
+* clocks 30 to 33 and 43 to 47: ph2 transfer, then the ph1 hold of the next clock. Clocks 34 to 42
+* only bring the rings back to rest, and their last steps head toward zero from the same side.
 let worst_dm = 0
 let worst_e2 = 0
 let worst_e1 = 0
 let n = 30
-while n < 34
+while n < 48
   let r2 = n + 1
   let r1n = n + 2
   unlet t2s t2e t1s t1e t0e
@@ -184,6 +207,9 @@ while n < 34
     let c = c + 1
   end
   let n = n + 1
+  if n eq 34
+    let n = 43
+  end
 end
 
 * Rest offset of each cell's common mode against vcm
