@@ -93,10 +93,10 @@ x4 vcm vcm on onb vdda 0 tgate_r1
 x5 vcm vcm on onb vdda 0 tgate_r1
 x6 vcm vcm on onb vdda 0 tgate_r1
 x7 vcm vcm on onb vdda 0 tgate_r1
-x8 vcm vcm on onb vdda 0 tgate
-x9 vcm vcm on onb vdda 0 tgate
-x10 vcm vcm on onb vdda 0 tgate
-x11 vcm vcm on onb vdda 0 tgate
+x8 vcm vcm on onb vdda 0 tgate_c2
+x9 vcm vcm on onb vdda 0 tgate_c2
+x10 vcm vcm on onb vdda 0 tgate_c2
+x11 vcm vcm on onb vdda 0 tgate_c2
 x12 vcm vcm on onb vdda 0 tgate
 x13 vcm vcm on onb vdda 0 tgate
 x14 vcm vcm on onb vdda 0 tgate

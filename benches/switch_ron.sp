@@ -11,6 +11,9 @@ itg tgb 0 10u
 xtgr1 tgr1a tgr1b gon 0 vdda 0 tgate_r1
 vtgr1 tgr1a 0 0.9
 itgr1 tgr1b 0 10u
+xtgc2 tgc2a tgc2b gon 0 vdda 0 tgate_c2
+vtgc2 tgc2a 0 0.9
+itgc2 tgc2b 0 10u
 
 * DAC held in ph1 with bit high: dp1 on vrefn, dn1 on vrefp
 xdac gon 0 dph1 dph1b dph2 dph2b refp refn refcm dp1 dn1 dp2 dn2 vdda 0 vddd 0 dac
@@ -56,14 +59,17 @@ op
 let dac_vcm_ron = (v(refcm) - v(dp1)) / 10u
 echo "dac_vcm_ron_ohm = $&dac_vcm_ron"
 
-foreach level 0.65 0.9 1.15
+foreach level 0.65 0.8 0.9 1.15
   alter vtg dc=$level
   alter vtgr1 dc=$level
+  alter vtgc2 dc=$level
   op
   let tgate_ron = (v(tga) - v(tgb)) / 10u
   let tgate_r1_ron = (v(tgr1a) - v(tgr1b)) / 10u
+  let tgate_c2_ron = (v(tgc2a) - v(tgc2b)) / 10u
   echo "tgate_ron_ohm = $&tgate_ron"
   echo "tgate_r1_ron_ohm = $&tgate_r1_ron"
+  echo "tgate_c2_ron_ohm = $&tgate_c2_ron"
 end
 
 * Input switch near the end of its third on phase. The default reltol leaves about 1 mV of

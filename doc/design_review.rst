@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by readers who had no part in it. They worked concrete
 cases through the loop, the budgets and the run times, and each finding below was fixed in the plan
 before any circuit was drawn. A second reading of the plan added R1 and R2. The first transistor
-loop was then read and run (R3 to R12), and the revised plan read again (D12 to D16). The last column names
+loop was then read and run (R3 to R12), and the revised plan read again (D12 to D16). R13 came
+from a later run of resonator2's cells. The last column names
 the bench or run that covers each case, or the reason it is still open. A row marked pending stands
 in signoff/pending until it is covered.
 
@@ -194,6 +195,12 @@ in signoff/pending until it is covered.
      - minor
      - Known-answer tests for each. measure/worst.py, used only by its tests, was removed.
      - ``make test`` (measure/tests/test_known_answers.py); each mutation fails at least one test.
+   * - R13
+     - Small ph2 steps across zero rang in resonator2's cells at ss_cold (7.7 %, 15 % while the
+       common mode recovered) through c2's 3.6 kOhm output gate.
+     - serious
+     - tgate_c2 (PMOS 25/0.35).
+     - delay_step, clocks 43 to 47: 4.83 to 0.06 % at ss_cold.
    * - D12
      - The power table summed to 4.09 mW, over the 4 mW row.
      - serious

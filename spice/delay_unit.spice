@@ -61,8 +61,8 @@ xsumvgn sumn vgn bph2e vssa bswitch
 * c2
 xc2p vgp c2op mim_r2_12
 xc2n vgn c2on mim_r2_12
-xc2outp c2op outp ph2 ph2b vdda vssa tgate
-xc2outn c2on outn ph2 ph2b vdda vssa tgate
+xc2outp c2op outp ph2 ph2b vdda vssa tgate_c2
+xc2outn c2on outn ph2 ph2b vdda vssa tgate_c2
 xc2vcmp c2op vcm bph1 vssa bswitch
 xc2vcmn c2on vcm bph1 vssa bswitch
 

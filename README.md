@@ -16,10 +16,12 @@ mixes the 1-bit stream to I and Q at fs/4 and decimates each by 25 with a sinc-c
 
 ## Results
 
-The figures below come from ngspice runs of this revision's circuits, each named in the last column.
-`signoff sim` runs are single benches at one corner. The drawn ota and resonator1 are simulated from
-their C-only extraction in both configurations (`make pex`, with each device's fingers merged into
-one instance); every other cell from its schematic, with wire estimates on the lines between blocks.
+The figures below come from ngspice runs, each named in the last column. `signoff sim` runs are
+single benches at one corner of this revision. The rows that name the clean-clone CI run of e6f4ace
+were not rerun after resonator2's c2 output switches became tgate_c2 and delay_step gained its
+clocks 36 to 47. The drawn ota and resonator1 are simulated from their C-only extraction in both
+configurations (`make pex`, with each device's fingers merged into one instance); every other cell
+from its schematic, with wire estimates on the lines between blocks.
 The model and logic rows are not built yet.
 
 | Row | Limit | Figure | Source and run |
@@ -28,9 +30,9 @@ The model and logic rows are not built yet.
 | function_corners: in-band SNDR, 1024-clock record | 55 dB | 57.9 dB worst (ff_cold); 63.8 dB at tt, 69.7 dB at ss_hot, 74.8 dB at ss_cold | the same run |
 | power | 4 mW at tt | 3.85 mW (3.44, 3.38 and 4.25 mW at ss_hot, ss_cold and ff_cold) | the same run |
 | ota_dc_gain, ota_ugf, ota_phase_margin (both OTAs) | 60 dB, 80 MHz, 60 deg | 65.1 dB worst, 230 MHz and 65.2 deg at ss_hot (ota_small; ota 66.4 dB, 306 MHz and 72.6 deg); 60.96 deg worst over the corners (ota_phase_margin_all, ff_cold) | ota extracted, ota_small schematic, the same run |
-| resonator_impulse (own row) | 2 % | 1.79 % worst (resonator2 at ss_hot; resonator1 1.69 % there), 1.32, 1.09 and 1.28 % at tt, ss_cold and ff_cold; 1.83 % worst over the crossings | extracted resonator1, the same run; crossings from `signoff sim` (resonator2 settling and crossed-corner notes) |
+| resonator_impulse (own row) | 2 % | 1.86 % worst (resonator2 at ss_hot; resonator1 1.69 % there), 1.18, 1.08 and 1.28 % at tt, ss_cold and ff_cold; 1.77 % worst at six of the seven crossings, and 56 % on resonator1 at ss, -40 C, 1.62 V with low R and C (missed, listed under crossings in signoff/pending) | extracted resonator1, `signoff sim` impulse at each corner and crossing (resonator2 transfer overshoot and crossed-corner notes) |
 | dm_stability, cm_stability (drawn resonator1) | 10 % | 0.006 % (ff_cold) and 0 % worst | extracted, resonator1 configuration's `signoff run` in the same CI run, SIGNOFF PASS |
-| dm_stability, cm_stability, cell_common_mode, vcm_accuracy (all four cells) | 10 %, 10 %, 20 mV, 10 mV | 1.07 % and 0 % worst, vcm 5.2 mV worst; cell_common_mode 17.7, 13.0 and 15.5 mV at tt, ss_hot and ss_cold and 23.3 mV at ff_cold (missed on delay_unit_r1, pending) | extracted resonator1, delay_step in the same run (cold common-mode note) |
+| dm_stability, cm_stability, cell_common_mode, vcm_accuracy (all four cells) | 10 %, 10 %, 20 mV, 10 mV | 0.06 % worst (ss_cold, where the cells with tgate read 4.83 % on resonator2's delay_sum), 0 %, vcm 6.1 mV worst (ss_hot); cell_common_mode 17.4, 12.5 and 15.2 mV at tt, ss_hot and ss_cold and 23.0 mV at ff_cold (missed on delay_unit_r1, pending) | extracted resonator1, `signoff sim` delay_step at each corner (resonator2 transfer overshoot and cold common-mode notes) |
 | resonator1 layout | DRC clean, LVS match | 0 errors, LVS match; resonator1 163,630 um2, ota 6,690 um2 | resonator1 configuration in the same CI run |
 | device_voltage (own, ss_cold and ff_cold) | 1.98 V | 1.811 V at ss_cold; 2.051 V at ff_cold (missed: the late line ph2 dips below ground at its edge) | schematic, stress in the same run (clock generator edges note) |
 | bias_startup, bias_startup_crossed (own) | 5 us | 0.85 us at ss_hot, 0.92 us worst over 1.62 and 1.98 V, -40 and 85 C | the same run |
@@ -50,10 +52,11 @@ The chain's spectrum at tt from the first transistor loop (Hann window over the 
 Design targets of the plan that are missed while their limits hold: the power target of 3.4 mW,
 which the modulator misses since ota_small and then resonator1's ota were reworked (3.85 mW at tt in
 the chain; resonator1 settling note); and
-the 0.3 % settling target of each delay cell, which delay_step reads at up to 0.69 % (ph2) and
-0.48 % (ph1) at tt and 0.75 % (ph2) at ss_hot on resonator1's extracted cells, where the per-cell
-figure also takes in the capacitor ratios that the extraction shifts. The chain's truncation
-tolerance misses its own 0.1 % check (truncation-tolerance note).
+the 0.3 % settling target of each delay cell, which delay_step reads at up to 0.77 % (ph2) and
+0.79 % (ph1) at tt and 1.05 % (ph2) at ss_hot on resonator1's extracted cells (`signoff sim`), where
+the per-cell figure also takes in the capacitor ratios that the extraction shifts. The largest
+errors fall on resonator1's delay_sum in clock 44, a step of 0.09 V, where 1 % is about 1 mV. The
+chain's truncation tolerance misses its own 0.1 % check (truncation-tolerance note).
 
 CI misses the specification's 30-minute aim by about 46 minutes. A clean-clone run of `.ci/run`
 on this revision, with an empty HOME, took 76 minutes, inside the 90 minutes that CI allows. The four
@@ -163,8 +166,8 @@ MIM (vcm note).
 | ota | folded cascode for resonator1, LVT NMOS input pair, 300 uA tail, 165 uA output branches, 0.7 pF across the outputs, about 1.1 mW at tt |
 | ota_small | the same topology for resonator2, 80 uA tail, 50 uA branches, 0.32 mW |
 | cmfb | switched-capacitor common-mode feedback, 53 fF sense and 27 fF refresh capacitors |
-| tgate, tgate_r1 | LVT transmission gates, 4/0.15 with 10/0.35 and 10/0.15 with 25/0.35 |
-| bswitch, bswitch_r1 | LVT NMOS switches on a boosted line, 4/0.15 and 8/0.15 |
+| tgate, tgate_r1, tgate_c2 | LVT transmission gates, 2/0.15 with 10/0.35, 10/0.15 with 25/0.35, and 2/0.15 with 25/0.35 for c2 to the output in resonator2 |
+| bswitch, bswitch_r1 | LVT NMOS switches on a boosted line, both 8/0.15 |
 | booster | one boosted line, 0.9 pF MIM driven from vddd, held at vcm by the partner line |
 | input_switch | bootstrapped NMOS sampling switch for the IF |
 | comparator | preamp, regenerative latch and an output latch that holds bit for a full period |
@@ -188,7 +191,7 @@ the substrate; the bootstrapped input switches sit in isolated substrate tied to
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells: ota, ota_small, cmfb, tgate, tgate_r1, bswitch, bswitch_r1, booster, input_switch, comparator, dac, bias, clockgen, vcm_divider |
+| xschem/ | leaf cells: ota, ota_small, cmfb, tgate, tgate_r1, tgate_c2, bswitch, bswitch_r1, booster, input_switch, comparator, dac, bias, clockgen, vcm_divider |
 | spice/ | hand-written levels above them: MIM arrays, delay_sum, delay_unit, resonator1, resonator2, modulator |
 | layout/ | the Magic script that draws ota and resonator1, and the plot script |
 | rtl/ | iq_decimator.sv |

@@ -157,9 +157,34 @@ generator and switches. Each is a
 | ss_cold_lowrc | 1.32 % (before) | 1.48 % (before) | 17.4 mV (below) | 2.9 mV | 0 % |
 | ff_cold_highrc | 1.02 % (before) | 1.19 % (before) | 19.9 mV (below) | 5.0 mV | 0 % |
 
-resonator_impulse now holds at every crossing, so the impulse misses above are gone. vcm_accuracy
+resonator_impulse held at every crossing in these runs, so the impulse misses above were gone. It
+misses again at ss_cold_lowrc on the revision with tgate_c2 (next section). vcm_accuracy
 holds at the hot 1.62 V crossings with the fifth decoupling capacitor in vcm_divider (7.0 mV at
 ff_hot_lowv, against 10.5 mV with four). cell_common_mode is met at the hot crossings, where
 resonator2's cells had set it, and missed at sf_cold and fs_cold, where resonator1's delay_unit
 sits under vcm as it does at ff_cold (cold common-mode note). Both misses are listed under
 crossings in signoff/pending.
+
+## With tgate_c2
+impulse ran again at all seven crossings after resonator2's c2 output switches became tgate_c2, and
+delay_step at the three cold crossings at 1.62 V, each as `signoff sim signoff/modulator.toml BENCH
+--corner C --samples 0` in the scratch copy. delay_step now judges clocks 30 to 33 and 43 to 47
+(resonator2 transfer overshoot note). These delay_step runs still judged clocks 34 to 42 as well,
+and the dm figures below are the worst of their printed transfers in the judged clocks. Over all
+clocks ss_cold_lowrc read 13.4 %, on the ring's last step in clock 42.
+
+| Crossing | impulse, resonator1 | impulse, resonator2 | dm overshoot | cell common mode |
+|---|---|---|---|---|
+| sf_cold | 1.08 % | 0.84 % | 0.035 % | 21.7 mV (missed) |
+| fs_cold | 1.15 % | 1.03 % | 0.050 % | 20.7 mV (missed) |
+| ff_hot_lowv | 1.41 % | 1.77 % | | |
+| ss_hot_highv | 1.15 % | 1.24 % | | |
+| tt_hot_lowv | 1.27 % | 1.58 % | | |
+| ss_cold_lowrc | 56.0 % (missed) | 1.83 % | 0.047 % | 17.2 mV |
+| ff_cold_highrc | 1.01 % | 0.85 % | | |
+
+At ss_cold_lowrc resonator1's packet comes back at 0.77 and then -0.44 instead of 1 and -1, with
+0.11 left in the clock that should read 0. The same run without tgate_c2 reads 54.7 %, and clockgen
+meets all four clock rows there (non-overlap 1.31 to 1.36 ns, lead 1.33 ns, window 23.7 ns), so
+the loss is resonator1's own. It met 2 % on the revision before e6f4ace (table above). We have not
+traced it, and it stays under crossings in signoff/pending.

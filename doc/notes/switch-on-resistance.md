@@ -1,14 +1,17 @@
 # Switch on-resistance
 
-switch_ron measures each switch type's on-resistance with its terminals at 0.65, 0.9 and 1.15 V.
-No row binds it, so `signoff run` skips it; these are `signoff sim signoff/modulator.toml switch_ron
---corner C` runs of this revision, in ohm, lowest to highest over the three levels.
+switch_ron measures each switch type's on-resistance with its terminals at 0.65, 0.9 and 1.15 V,
+and the transmission gates also at 0.8 V, near their peak at the slow corners. No row binds it, so
+`signoff run` skips it; these are `signoff sim signoff/modulator.toml switch_ron --corner C` runs,
+in ohm, lowest to highest over the levels. The three transmission gates were run at the revision
+that added tgate_c2 (resonator2 transfer overshoot note), the other switches earlier.
 
 | Switch | tt | ff_cold | ss_cold |
 |---|---|---|---|
 | input_switch (bootstrapped) | 121 to 124 | 88 to 89 | 121 to 126 (first loop's bootstrap) |
 | tgate_r1 | 149 to 325 | 88 to 171 | 278 to 1007 |
-| tgate | 375 to 831 | 221 to 425 | 711 to 2628 |
+| tgate | 709 to 842 | 428 to 518 | 943 to 3574 (at 0.8 V) |
+| tgate_c2 | 332 to 610 | 238 to 394 | 366 to 2232 (at 0.8 V) |
 | dac, vrefn | 190 | 110 | 324 |
 | dac, vrefp | 691 | 556 | 737 |
 | dac, vcm | 422 | 219 | 1043 |
