@@ -16,23 +16,21 @@ mixes the 1-bit stream to I and Q at fs/4 and decimates each by 25 with a sinc-c
 
 ## Results
 
-The figures below come from ngspice runs, each named in the last column. `signoff sim` runs are
-single benches at one corner of this revision. The rows that name the clean-clone CI run of e6f4ace
-were not rerun after resonator2's c2 output switches became tgate_c2 and delay_step gained its
-clocks 36 to 47. The drawn ota and resonator1 are simulated from their C-only extraction in both
+The figures below come from ngspice runs of this revision's circuits, each named in the last column.
+`signoff sim` runs are single benches at one corner. The drawn ota and resonator1 are simulated from their C-only extraction in both
 configurations (`make pex`, with each device's fingers merged into one instance); every other cell
 from its schematic, with wire estimates on the lines between blocks.
 The model and logic rows are not built yet.
 
 | Row | Limit | Figure | Source and run |
 |---|---|---|---|
-| function_typical: I/Q level of a -6 dBFS tone at 5.078125 MHz | -7 to -5 dBFS | -6.48 dBFS at tt | extracted ota and resonator1, chain in the modulator configuration's `signoff run` (clean-clone CI of e6f4ace; the commits after it change only documents, the OTA drawing script without moving a shape and the kick script without moving a figure) |
-| function_corners: in-band SNDR, 1024-clock record | 55 dB | 57.9 dB worst (ff_cold); 63.8 dB at tt, 69.7 dB at ss_hot, 74.8 dB at ss_cold | the same run |
+| function_typical: I/Q level of a -6 dBFS tone at 5.078125 MHz | -7 to -5 dBFS | -6.48 dBFS at tt | extracted ota and resonator1, chain in the modulator configuration's `signoff run` (clean-clone CI of ecd6274; the commit after it changes only documents) |
+| function_corners: in-band SNDR, 1024-clock record | 55 dB | 59.4 dB worst (ff_cold); 62.4 dB at tt, 73.9 dB at ss_hot, 67.1 dB at ss_cold | the same run |
 | power | 4 mW at tt | 3.85 mW (3.44, 3.38 and 4.25 mW at ss_hot, ss_cold and ff_cold) | the same run |
 | ota_dc_gain, ota_ugf, ota_phase_margin (both OTAs) | 60 dB, 80 MHz, 60 deg | 65.1 dB worst, 230 MHz and 65.2 deg at ss_hot (ota_small; ota 66.4 dB, 306 MHz and 72.6 deg); 60.96 deg worst over the corners (ota_phase_margin_all, ff_cold) | ota extracted, ota_small schematic, the same run |
-| resonator_impulse (own row) | 2 % | 1.86 % worst (resonator2 at ss_hot; resonator1 1.69 % there), 1.18, 1.08 and 1.28 % at tt, ss_cold and ff_cold; 1.77 % worst at six of the seven crossings, and 56 % on resonator1 at ss, -40 C, 1.62 V with low R and C (missed, listed under crossings in signoff/pending) | extracted resonator1, `signoff sim` impulse at each corner and crossing (resonator2 transfer overshoot and crossed-corner notes) |
+| resonator_impulse (own row) | 2 % | 1.86 % worst (resonator2 at ss_hot; resonator1 1.69 % there), 1.18, 1.08 and 1.28 % at tt, ss_cold and ff_cold; 1.77 % worst at six of the seven crossings, and 56 % on resonator1 at ss, -40 C, 1.62 V with low R and C (missed, listed under crossings in signoff/pending) | extracted resonator1, the same run; crossings from `signoff sim` in a scratch copy with the crossings added (resonator2 transfer overshoot and crossed-corner notes) |
 | dm_stability, cm_stability (drawn resonator1) | 10 % | 0.006 % (ff_cold) and 0 % worst | extracted, resonator1 configuration's `signoff run` in the same CI run, SIGNOFF PASS |
-| dm_stability, cm_stability, cell_common_mode, vcm_accuracy (all four cells) | 10 %, 10 %, 20 mV, 10 mV | 0.06 % worst (ss_cold, where the cells with tgate read 4.83 % on resonator2's delay_sum), 0 %, vcm 6.1 mV worst (ss_hot); cell_common_mode 17.4, 12.5 and 15.2 mV at tt, ss_hot and ss_cold and 23.0 mV at ff_cold (missed on delay_unit_r1, pending) | extracted resonator1, `signoff sim` delay_step at each corner (resonator2 transfer overshoot and cold common-mode notes) |
+| dm_stability, cm_stability, cell_common_mode, vcm_accuracy (all four cells) | 10 %, 10 %, 20 mV, 10 mV | 0.06 % worst (ss_cold, where the cells with tgate read 4.83 % on resonator2's delay_sum), 0 %, vcm 6.1 mV worst (ss_hot); cell_common_mode 17.4, 12.5 and 15.2 mV at tt, ss_hot and ss_cold and 23.0 mV at ff_cold (missed on delay_unit_r1, pending) | extracted resonator1, delay_step in the same run; the figure with tgate from `signoff sim` (resonator2 transfer overshoot and cold common-mode notes) |
 | resonator1 layout | DRC clean, LVS match | 0 errors, LVS match; resonator1 163,630 um2, ota 6,690 um2 | resonator1 configuration in the same CI run |
 | device_voltage (own, ss_cold and ff_cold) | 1.98 V | 1.811 V at ss_cold; 2.051 V at ff_cold (missed: the late line ph2 dips below ground at its edge) | schematic, stress in the same run (clock generator edges note) |
 | bias_startup, bias_startup_crossed (own) | 5 us | 0.85 us at ss_hot, 0.92 us worst over 1.62 and 1.98 V, -40 and 85 C | the same run |
@@ -40,7 +38,7 @@ The model and logic rows are not built yet.
 | clock rows (own) | 0.5 to 1.5 ns, 0.3 ns lead, 21 ns window | non-overlap 0.65 to 1.39 ns, lead 0.59 ns worst at the switch thresholds, window 23.7 ns at ss_cold | schematic, clockgen in the same run (clock generator edges note) |
 | comparator_decision, kickback, moving input, crossed decision (own) | 5 ns, 2 mV | 3.28 ns worst (ss_cold), 0.23 mV; moving input 3.29 ns; 3.28 ns worst crossed | schematic, comparator in the same run (comparator note) |
 | ota_phase_margin_crossed (own) | 60 deg | 60.6 deg, ota_small on ff at -40 C and 1.62 V | the same run |
-| resonator_impulse_mismatch (own, ten seeds at tt) | 2 % | 1.48 % worst | extracted resonator1, the same run |
+| resonator_impulse_mismatch (own, ten seeds at tt) | 2 % | 1.33 % worst | extracted resonator1, the same run |
 | comparator offset over ten seeds (own) | 30 mV, 3 sigma | 13.7 mV above and 14.9 mV below the mean | schematic, comparator_offset at tt in the same run |
 | peak_sndr, dynamic_range, sfdr, idle_noise_mismatch, model_agreement | see the specification | not built | the model comes later |
 | logic rows (bench, reset test, slack, routing) | 0 failures, 0 unknowns, no negative slack | not built | the logic bench and flow come later |
@@ -53,24 +51,24 @@ Design targets of the plan that are missed while their limits hold: the power ta
 which the modulator misses since ota_small and then resonator1's ota were reworked (3.85 mW at tt in
 the chain; resonator1 settling note); and
 the 0.3 % settling target of each delay cell, which delay_step reads at up to 0.77 % (ph2) and
-0.79 % (ph1) at tt and 1.05 % (ph2) at ss_hot on resonator1's extracted cells (`signoff sim`), where
+0.79 % (ph1) at tt and 1.05 % (ph2) at ss_hot on resonator1's extracted cells (the same run), where
 the per-cell figure also takes in the capacitor ratios that the extraction shifts. The largest
 errors fall on resonator1's delay_sum in clock 44, a step of 0.09 V, where 1 % is about 1 mV. The
 chain's truncation tolerance misses its own 0.1 % check (truncation-tolerance note).
 
-CI misses the specification's 30-minute aim by about 46 minutes. A clean-clone run of `.ci/run`
-on this revision, with an empty HOME, took 76 minutes, inside the 90 minutes that CI allows. The four
-chains (1,100 clocks each) set its length: 41 minutes at tt and ss_hot, 50 at ss_cold and 75 at
-ff_cold, with up to ten simulations sharing the eight cores. ff_cold had passed 100 minutes on the
-revision before. The clock generator's early phase lines were driven far harder than their load
+CI misses the specification's 30-minute aim by about 36 minutes. A clean-clone run of `.ci/run`
+on ecd6274, with an empty HOME, took 66 minutes, inside the 90 minutes that CI allows. The four
+chains (1,100 clocks each) set its length: 37 minutes at tt and ss_hot, 45 at ss_cold and 65 at
+ff_cold, with up to ten simulations sharing the eight cores. ff_cold had passed 100 minutes two
+revisions before e6f4ace. The clock generator's early phase lines were driven far harder than their load
 needed, and at the cold corners their edges made the integrator ring and reject time points; with
 them mended the 25-clock ff_cold record takes 43 % fewer Newton iterations (clock generator edges
 note). The chain's limit stays at 120 minutes.
 
-Note that the ff_cold chain's SNDR fell to 57.9 dB in that run, against 65 to 69 dB on earlier
-revisions, while the other corners moved by a few dB either way. Its noise between 4 and 6 MHz sits
-about 9 dB above the other corners' in the same run, so the notch is shallower there. The cause is
-not traced yet (chain run-time note).
+Note that the ff_cold chain's SNDR reads 59.4 dB in that run and read 57.9 dB on e6f4ace, against
+65 to 69 dB on earlier revisions, while the other corners moved by a few dB either way. On e6f4ace
+its noise between 4 and 6 MHz sat about 9 dB above the other corners', so the notch is shallower
+there. The cause is not traced yet (chain run-time note).
 
 ## Tools and commands
 

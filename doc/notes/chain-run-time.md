@@ -196,3 +196,17 @@ ff_cold took 75 minutes against more than 100 in the run before, which fits the 
 on earlier revisions, and its noise between 4 and 6 MHz sits about 9 dB above that of the other
 corners in the same run, so the notch is shallower at ff_cold. Which of the revision's changes did
 this, or whether trtol=20 lets it through, has not been run apart.
+
+The clean-clone run on ecd6274 (resonator2's c2 output switches as tgate_c2, delay_step 600 ns
+longer) passed in 66 minutes with an empty HOME:
+
+| Corner | Chain time | sndr_db | power_mw |
+|---|---|---|---|
+| tt | 37 min | 62.35 | 3.85 |
+| ss_hot | 37 min | 73.87 | 3.44 |
+| ss_cold | 45 min | 67.12 | 3.38 |
+| ff_cold | 65 min | 59.39 | 4.25 |
+
+The times are the file times of each chain's deck and log in the run's folder. For the last seven minutes
+ten scratch delay_step runs shared the machine with the ff_cold chain.
+

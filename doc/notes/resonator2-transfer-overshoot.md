@@ -107,3 +107,17 @@ R and C resonator1 reads 56.0 % (resonator2 1.83 %), and 54.7 % on the landed ce
 is not from this change (crossed-corner note). delay_step at sf_cold, fs_cold and ss_cold_lowrc
 reads dm_stability at 0.035, 0.050 and 0.047 %. Each of these is a `signoff sim` in a scratch copy
 whose limits file had the crossings added.
+
+The clean-clone CI run of ecd6274 gives the same four-corner figures as these runs.
+
+## Mismatch samples
+
+delay_step also runs ten mismatch samples at tt for cell_offset_mismatch, and no row judges their
+overshoot. In the CI run of ecd6274 four samples print dm_overshoot_pct at 277, 191, 119 and 23 %,
+three of them in the packet's clocks 30 to 33. The same bench before clocks 36 to 47 were added, on
+the cells with tgate, prints 142, 104, 9.7 and 2.1 % for those samples (`signoff sim
+signoff/modulator.toml delay_step --corner tt --samples 10` on 3bfe4b5). In those samples resonator2
+already carries a ring when the packet arrives (in sample 7 delay_sum_r2's step in clock 30 reads
+-73 mV instead of about +125 mV), so some of the packet's steps stop short of zero from the same
+side, which the overshoot figure cannot judge. Where that ring comes from has not been traced.
+
