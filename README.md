@@ -17,9 +17,9 @@ mixes the 1-bit stream to I and Q at fs/4 and decimates each by 25 with a sinc-c
 ## Results
 
 The figures below come from ngspice runs of this revision's circuits, each named in the last column.
-`signoff sim` runs are single benches at one corner. The drawn ota and resonator1 are simulated from their C-only extraction in both
-configurations (`make pex`, with each device's fingers merged into one instance); every other cell
-from its schematic, with wire estimates on the lines between blocks.
+`signoff sim` runs are single benches at one corner. The drawn ota and resonator1 are simulated from
+their C-only extraction in both configurations (`make pex`, with each device's fingers merged into
+one instance); every other cell from its schematic, with wire estimates on the lines between blocks.
 The model and logic rows are not built yet.
 
 | Row | Limit | Figure | Source and run |
@@ -59,11 +59,11 @@ chain's truncation tolerance misses its own 0.1 % check (truncation-tolerance no
 CI misses the specification's 30-minute aim by about 36 minutes. A clean-clone run of `.ci/run`
 on ecd6274, with an empty HOME, took 66 minutes, inside the 90 minutes that CI allows. The four
 chains (1,100 clocks each) set its length: 37 minutes at tt and ss_hot, 45 at ss_cold and 65 at
-ff_cold, with up to ten simulations sharing the eight cores. ff_cold had passed 100 minutes two
-revisions before e6f4ace. The clock generator's early phase lines were driven far harder than their load
-needed, and at the cold corners their edges made the integrator ring and reject time points; with
-them mended the 25-clock ff_cold record takes 43 % fewer Newton iterations (clock generator edges
-note). The chain's limit stays at 120 minutes.
+ff_cold, with up to ten simulations sharing the eight cores. ff_cold had passed 100 minutes on
+5d84ee3, the revision before e6f4ace. The clock generator's early phase lines were driven far harder
+than their load needed, and at the cold corners their edges made the integrator ring and reject
+time points; with them mended the 25-clock ff_cold record takes 43 % fewer Newton iterations (clock
+generator edges note). The chain's limit stays at 120 minutes.
 
 Note that the ff_cold chain's SNDR reads 59.4 dB in that run and read 57.9 dB on e6f4ace, against
 65 to 69 dB on earlier revisions, while the other corners moved by a few dB either way. On e6f4ace
