@@ -1,5 +1,8 @@
 * Clock generator and boosters into the phase-line loads of the modulator
 .include $ROOT/spice/mim_arrays.spice
+.include $ROOT/spice/delay_sum.spice
+.include $ROOT/spice/delay_unit.spice
+.include $ROOT/spice/resonator1.spice
 
 * supplies, one for each consumer, for the power split
 vddd vddd 0 {vddd}
@@ -26,36 +29,39 @@ xbst2 ph2 bph2 bph1 vcm vdddb 0 booster
 xbst1e ph1e bph1e bph2e vcm vdddb 0 booster
 xbst2e ph2e bph2e bph1e vcm vdddb 0 booster
 
-* boosted lines: switch gates with source and drain at vcm, and wire
-.subckt heavy_line line vcm
-x1 vcm vcm line 0 bswitch_r1
-x2 vcm vcm line 0 bswitch_r1
-x3 vcm vcm line 0 bswitch_r1
-x4 vcm vcm line 0 bswitch_r1
-x5 vcm vcm line 0 bswitch_r1
-x6 vcm vcm line 0 bswitch_r1
-x7 vcm vcm line 0 bswitch_r1
-x8 vcm vcm line 0 bswitch_r1
-x9 vcm vcm line 0 bswitch
-x10 vcm vcm line 0 bswitch
-x11 vcm vcm line 0 bswitch
-x12 vcm vcm line 0 bswitch
-x13 vcm vcm line 0 bswitch
-x14 vcm vcm line 0 bswitch
-x15 vcm vcm line 0 bswitch
-x16 vcm vcm line 0 bswitch
-cwire line 0 100f
-.ends
+* resonator1 as drawn, from its extraction: its switches and the wiring inside it load every phase
+* line, the boosted ones and vcm. It is biased by the bias cell, its inputs come through 50 ohm and
+* its outputs carry resonator2's input branch, so its cells run at their working common mode before
+* the measured clocks.
+iref_src vdda iref 20u
+xbias1 iref rbn rbnc rbp rbpc vdda 0 bias
+vinp_src vinps 0 0.9
+vinn_src vinns 0 0.9
+rinp vinps vinp 50
+rinn vinns vinn 50
+xres1 vinp vinn dp1 dn1 r1p r1n vcm
++ ph1 ph1b ph2 ph2b bph1 bph1e bph2 bph2e rbn rbnc rbp rbpc vdda 0 vdddi 0 resonator1
+xload1p vcm r1p mim_r2_4
+xload1n vcm r1n mim_r2_4
 
-.subckt light_line line vcm
-x1 vcm vcm line 0 bswitch_r1
-x2 vcm vcm line 0 bswitch_r1
-x3 vcm vcm line 0 bswitch_r1
-x4 vcm vcm line 0 bswitch_r1
+* the rest of the boosted lines' load, resonator2's switches with source and drain at vcm, and wire
+.subckt heavy_line line vcm
+x1 vcm vcm line 0 bswitch
+x2 vcm vcm line 0 bswitch
+x3 vcm vcm line 0 bswitch
+x4 vcm vcm line 0 bswitch
 x5 vcm vcm line 0 bswitch
 x6 vcm vcm line 0 bswitch
 x7 vcm vcm line 0 bswitch
 x8 vcm vcm line 0 bswitch
+cwire line 0 100f
+.ends
+
+.subckt light_line line vcm
+x1 vcm vcm line 0 bswitch
+x2 vcm vcm line 0 bswitch
+x3 vcm vcm line 0 bswitch
+x4 vcm vcm line 0 bswitch
 cwire line 0 100f
 .ends
 
@@ -64,59 +70,34 @@ xload2 bph2 vcm heavy_line
 xload2e bph2e vcm light_line
 xload1 bph1 vcm light_line
 
-* transmission gates of the sampling phase: ring and input sampling, c3 to the output
+* resonator2's transmission gates of the sampling phase: ring sampling, c3 to the output
 .subckt sampling_gates on onb vcm vdda
-x1 vcm vcm on onb vdda 0 tgate_r1
-x2 vcm vcm on onb vdda 0 tgate_r1
-x3 vcm vcm on onb vdda 0 tgate_r1
-x4 vcm vcm on onb vdda 0 tgate_r1
-x5 vcm vcm on onb vdda 0 tgate_r1
-x6 vcm vcm on onb vdda 0 tgate_r1
-x7 vcm vcm on onb vdda 0 tgate_r1
-x8 vcm vcm on onb vdda 0 tgate_r1
-x9 vcm vcm on onb vdda 0 tgate
-x10 vcm vcm on onb vdda 0 tgate
-x11 vcm vcm on onb vdda 0 tgate
-x12 vcm vcm on onb vdda 0 tgate
-x13 vcm vcm on onb vdda 0 tgate
-x14 vcm vcm on onb vdda 0 tgate
-x15 vcm vcm on onb vdda 0 tgate
-x16 vcm vcm on onb vdda 0 tgate
+x1 vcm vcm on onb vdda 0 tgate
+x2 vcm vcm on onb vdda 0 tgate
+x3 vcm vcm on onb vdda 0 tgate
+x4 vcm vcm on onb vdda 0 tgate
+x5 vcm vcm on onb vdda 0 tgate
+x6 vcm vcm on onb vdda 0 tgate
+x7 vcm vcm on onb vdda 0 tgate
+x8 vcm vcm on onb vdda 0 tgate
 .ends
 
-* transmission gates of the transfer phase: branch shorts, c2 to the output
+* resonator2's transmission gates of the transfer phase: branch shorts, c2 to the output
 .subckt transfer_gates on onb vcm vdda
-x1 vcm vcm on onb vdda 0 tgate_r1
-x2 vcm vcm on onb vdda 0 tgate_r1
-x3 vcm vcm on onb vdda 0 tgate_r1
-x4 vcm vcm on onb vdda 0 tgate_r1
-x5 vcm vcm on onb vdda 0 tgate_r1
-x6 vcm vcm on onb vdda 0 tgate_r1
-x7 vcm vcm on onb vdda 0 tgate_r1
-x8 vcm vcm on onb vdda 0 tgate_c2
-x9 vcm vcm on onb vdda 0 tgate_c2
-x10 vcm vcm on onb vdda 0 tgate_c2
-x11 vcm vcm on onb vdda 0 tgate_c2
-x12 vcm vcm on onb vdda 0 tgate
-x13 vcm vcm on onb vdda 0 tgate
-x14 vcm vcm on onb vdda 0 tgate
+x1 vcm vcm on onb vdda 0 tgate_c2
+x2 vcm vcm on onb vdda 0 tgate_c2
+x3 vcm vcm on onb vdda 0 tgate_c2
+x4 vcm vcm on onb vdda 0 tgate_c2
+x5 vcm vcm on onb vdda 0 tgate
+x6 vcm vcm on onb vdda 0 tgate
+x7 vcm vcm on onb vdda 0 tgate
 .ends
 
 xgates1 ph1 ph1b vcm vdda sampling_gates
 xgates2 ph2 ph2b vcm vdda transfer_gates
 
-* IF input switches, fed at 0.9 V through 50 ohm
-vinp_src vinps 0 0.9
-vinn_src vinns 0 0.9
-rinp vinps vinp 50
-rinn vinns vinn 50
-xinswp vinp vinp ph1 ph1b vdddi 0 input_switch
-xinswn vinn vinn ph1 ph1b vdddi 0 input_switch
-
-* common-mode feedback of the four delay cells
+* common-mode feedback of resonator2's two cells
 vbn vbn 0 0.6
-xcmfb1 vcm vcm vbn vcm vbn ph1 ph1b ph2 ph2b vdda 0 cmfb
-xcmfb2 vcm vcm vbn vcm vbn ph1 ph1b ph2 ph2b vdda 0 cmfb
 xcmfb3 vcm vcm vbn vcm vbn ph1 ph1b ph2 ph2b vdda 0 cmfb
 xcmfb4 vcm vcm vbn vcm vbn ph1 ph1b ph2 ph2b vdda 0 cmfb
 
@@ -126,8 +107,6 @@ vbitb bitbs 0 pulse({vddd} 0 91n 200p 200p 49.8n 100n)
 rbit bits bit 100
 rbitb bitbs bitb 100
 xdac bit bitb ph1 ph1b ph2 ph2b vrefp vrefn vcm dp1 dn1 dp2 dn2 vdda 0 vdddl 0 dac
-xplate1p vcm dp1 mim_r1_3
-xplate1n vcm dn1 mim_r1_3
 xplate2p vcm dp2 mim_r2_3
 xplate2n vcm dn2 mim_r2_3
 
@@ -157,7 +136,7 @@ cinn inn 0 0.7p
 * type, with both terminals 10 mV either side of 0.9 V, gives the gate voltage at which it keeps 1 % of
 * its on conductance. Half the difference of the two terminal currents cancels the gate's displacement
 * current.
-vrg rg 0 pwl(0 -0.2 100n -0.2 210n 2.8)
+vrg rg 0 pwl(0 -0.2 1100n -0.2 1210n 2.8)
 vrsb rsb 0 0.89
 vrdb rdb 0 0.91
 vrsn rsn 0 0.89
@@ -177,24 +156,25 @@ xrepp rdp rsp 0 rg vdda 0 tgate_r1
 .option chgtol=1e-16
 
 .save v(ph1) v(ph1b) v(ph1e) v(ph1eb) v(ph2) v(ph2b) v(ph2e) v(ph2eb)
-.save v(bph1) v(bph1e) v(bph2) v(bph2e) v(vcm) v(xinswp.gate)
+.save v(bph1) v(bph1e) v(bph2) v(bph2e) v(vcm) v(xres1.xsum_xinswp_gate)
 .save v(vddd) v(rg) i(vddd) i(vdddb) i(vdddi) i(vdddl)
 .save i(vrsb) i(vrdb) i(vrsn) i(vrdn) i(vrsp) i(vrdp)
 
 .control
-tran 20p 210n 100n
+* 20 clocks for resonator1's common mode to settle from the operating point, then two measured clocks
+tran 20p 1210n 1100n
 let th = vecmax(v(vddd)) / 2
 let vdd_d = vecmax(v(vddd))
 
-* plain lines at half supply: end of ph1 at 178 ns, end of ph2 at 203 ns
-meas tran f1 when v(ph1)=$&th fall=1 td=170n
-meas tran r2e when v(ph2e)=$&th rise=1 td=170n
-meas tran r2 when v(ph2)=$&th rise=1 td=170n
-meas tran f2 when v(ph2)=$&th fall=1 td=195n
-meas tran r1e when v(ph1e)=$&th rise=1 td=195n
-meas tran r1 when v(ph1)=$&th rise=1 td=195n
-meas tran f1e when v(ph1e)=$&th fall=1 td=170n
-meas tran f2e when v(ph2e)=$&th fall=1 td=195n
+* plain lines at half supply: end of ph1 at 1178 ns, end of ph2 at 1203 ns
+meas tran f1 when v(ph1)=$&th fall=1 td=1170n
+meas tran r2e when v(ph2e)=$&th rise=1 td=1170n
+meas tran r2 when v(ph2)=$&th rise=1 td=1170n
+meas tran f2 when v(ph2)=$&th fall=1 td=1195n
+meas tran r1e when v(ph1e)=$&th rise=1 td=1195n
+meas tran r1 when v(ph1)=$&th rise=1 td=1195n
+meas tran f1e when v(ph1e)=$&th fall=1 td=1170n
+meas tran f2e when v(ph2e)=$&th fall=1 td=1195n
 
 let gaps = vector(4)
 let gaps[0] = r2e - f1
@@ -210,14 +190,14 @@ let window = (f2 - r2) * 1e9
 echo "window_ns = $&window"
 
 * complements against their true phases, both edges
-meas tran b1r when v(ph1b)=$&th rise=1 td=170n
-meas tran b1f when v(ph1b)=$&th fall=1 td=195n
-meas tran b1er when v(ph1eb)=$&th rise=1 td=170n
-meas tran b1ef when v(ph1eb)=$&th fall=1 td=195n
-meas tran b2f when v(ph2b)=$&th fall=1 td=170n
-meas tran b2r when v(ph2b)=$&th rise=1 td=195n
-meas tran b2ef when v(ph2eb)=$&th fall=1 td=170n
-meas tran b2er when v(ph2eb)=$&th rise=1 td=195n
+meas tran b1r when v(ph1b)=$&th rise=1 td=1170n
+meas tran b1f when v(ph1b)=$&th fall=1 td=1195n
+meas tran b1er when v(ph1eb)=$&th rise=1 td=1170n
+meas tran b1ef when v(ph1eb)=$&th fall=1 td=1195n
+meas tran b2f when v(ph2b)=$&th fall=1 td=1170n
+meas tran b2r when v(ph2b)=$&th rise=1 td=1195n
+meas tran b2ef when v(ph2eb)=$&th fall=1 td=1170n
+meas tran b2er when v(ph2eb)=$&th rise=1 td=1195n
 let skews = vector(8)
 let skews[0] = abs(b1r - f1)
 let skews[1] = abs(b1f - r1)
@@ -231,21 +211,22 @@ let complement_skew = vecmax(skews) * 1e9
 echo "complement_skew_ns = $&complement_skew"
 
 * boosted levels: high over the last two phases, low late in the partner's phase
-meas tran hi1a min v(bph1) from=108n to=126n
-meas tran hi1b min v(bph1) from=158n to=176n
-meas tran hi1ea min v(bph1e) from=108n to=126n
-meas tran hi1eb min v(bph1e) from=158n to=176n
-meas tran hi2a min v(bph2) from=133n to=151n
-meas tran hi2b min v(bph2) from=183n to=201n
-meas tran hi2ea min v(bph2e) from=133n to=151n
-meas tran hi2eb min v(bph2e) from=183n to=201n
-meas tran hiina min v(xinswp.gate) from=108n to=126n
-meas tran hiinb min v(xinswp.gate) from=158n to=176n
-meas tran lo1 max v(bph1) from=183n to=201n
-meas tran lo1e max v(bph1e) from=183n to=201n
-meas tran lo2 max v(bph2) from=158n to=176n
-meas tran lo2e max v(bph2e) from=158n to=176n
-meas tran vcm_avg avg v(vcm) from=150n to=200n
+meas tran hi1a min v(bph1) from=1108n to=1126n
+meas tran hi1b min v(bph1) from=1158n to=1176n
+meas tran hi1ea min v(bph1e) from=1108n to=1126n
+meas tran hi1eb min v(bph1e) from=1158n to=1176n
+meas tran hi2a min v(bph2) from=1133n to=1151n
+meas tran hi2b min v(bph2) from=1183n to=1201n
+meas tran hi2ea min v(bph2e) from=1133n to=1151n
+meas tran hi2eb min v(bph2e) from=1183n to=1201n
+* the input switch's gate (xsum_xinswp_gate, as resonator1's extraction names it) from 8 ns into ph1
+meas tran hiina min v(xres1.xsum_xinswp_gate) from=1114n to=1126n
+meas tran hiinb min v(xres1.xsum_xinswp_gate) from=1164n to=1176n
+meas tran lo1 max v(bph1) from=1183n to=1201n
+meas tran lo1e max v(bph1e) from=1183n to=1201n
+meas tran lo2 max v(bph2) from=1158n to=1176n
+meas tran lo2e max v(bph2e) from=1158n to=1176n
+meas tran vcm_avg avg v(vcm) from=1150n to=1200n
 let ph1_line_high = hi1a
 if hi1b < hi1a
   let ph1_line_high = hi1b
@@ -276,6 +257,13 @@ if hiinb < hiina
   let input_gate_high = hiinb
 end
 echo "input_gate_high_v = $&input_gate_high"
+* time from ph1 crossing half supply to the input switch's gate reaching 90 % of its level late in ph1
+meas tran gin_late find v(xres1.xsum_xinswp_gate) at=1126n
+let gin_on_level = 0.9 * gin_late
+meas tran p1rise when v(ph1)=$&th rise=1 td=1100n
+meas tran gin_on when v(xres1.xsum_xinswp_gate)=$&gin_on_level rise=1 td=1100n
+let input_gate_on = (gin_on - p1rise) * 1e9
+echo "input_gate_on_ns = $&input_gate_on"
 
 * up within 5 % of the swing after in rises, down within 5 % after in falls
 let up1 = hi1b - 0.05 * (hi1b - lo1)
@@ -286,14 +274,14 @@ let dn1 = lo1 + 0.05 * (hi1b - lo1)
 let dn1e = lo1e + 0.05 * (hi1eb - lo1e)
 let dn2 = lo2 + 0.05 * (hi2b - lo2)
 let dn2e = lo2e + 0.05 * (hi2eb - lo2e)
-meas tran u1 when v(bph1)=$&up1 rise=1 td=195n
-meas tran u1e when v(bph1e)=$&up1e rise=1 td=195n
-meas tran u2 when v(bph2)=$&up2 rise=1 td=170n
-meas tran u2e when v(bph2e)=$&up2e rise=1 td=170n
-meas tran d1 when v(bph1)=$&dn1 fall=1 td=170n
-meas tran d1e when v(bph1e)=$&dn1e fall=1 td=170n
-meas tran d2 when v(bph2)=$&dn2 fall=1 td=195n
-meas tran d2e when v(bph2e)=$&dn2e fall=1 td=195n
+meas tran u1 when v(bph1)=$&up1 rise=1 td=1195n
+meas tran u1e when v(bph1e)=$&up1e rise=1 td=1195n
+meas tran u2 when v(bph2)=$&up2 rise=1 td=1170n
+meas tran u2e when v(bph2e)=$&up2e rise=1 td=1170n
+meas tran d1 when v(bph1)=$&dn1 fall=1 td=1170n
+meas tran d1e when v(bph1e)=$&dn1e fall=1 td=1170n
+meas tran d2 when v(bph2)=$&dn2 fall=1 td=1195n
+meas tran d2e when v(bph2e)=$&dn2e fall=1 td=1195n
 let ups = vector(4)
 let ups[0] = u1 - r1
 let ups[1] = u1e - r1e
@@ -310,10 +298,10 @@ echo "line_up_max_ns = $&line_up_max"
 echo "line_down_max_ns = $&line_down_max"
 
 * supply over one period
-meas tran ig avg i(vddd) from=150n to=200n
-meas tran ib avg i(vdddb) from=150n to=200n
-meas tran ii avg i(vdddi) from=150n to=200n
-meas tran il avg i(vdddl) from=150n to=200n
+meas tran ig avg i(vddd) from=1150n to=1200n
+meas tran ib avg i(vdddb) from=1150n to=1200n
+meas tran ii avg i(vdddi) from=1150n to=1200n
+meas tran il avg i(vdddl) from=1150n to=1200n
 let clockgen_power = -ig * vdd_d * 1e6
 let booster_power = -ib * vdd_d * 1e6
 let bootstrap_power = -ii * vdd_d * 1e6
@@ -364,24 +352,24 @@ echo "nmos_off_v = $&vtn"
 echo "pmos_off_v = $&vtp"
 
 * switch thresholds at the end of ph1: ph1e's switches open, then the late ones
-meas tran o1e when v(bph1e)=$&vt1e fall=1 td=170n
-meas tran o1 when v(bph1)=$&vt1 fall=1 td=170n
-meas tran o1n when v(ph1)=$&vtn fall=1 td=170n
-meas tran o1p when v(ph1b)=$&vtp rise=1 td=170n
+meas tran o1e when v(bph1e)=$&vt1e fall=1 td=1170n
+meas tran o1 when v(bph1)=$&vt1 fall=1 td=1170n
+meas tran o1n when v(ph1)=$&vtn fall=1 td=1170n
+meas tran o1p when v(ph1b)=$&vtp rise=1 td=1170n
 * and at the end of ph2
-meas tran o2e when v(bph2e)=$&vt2e fall=1 td=195n
-meas tran o2 when v(bph2)=$&vt2 fall=1 td=195n
-meas tran o2n when v(ph2)=$&vtn fall=1 td=195n
-meas tran o2p when v(ph2b)=$&vtp rise=1 td=195n
+meas tran o2e when v(bph2e)=$&vt2e fall=1 td=1195n
+meas tran o2 when v(bph2)=$&vt2 fall=1 td=1195n
+meas tran o2n when v(ph2)=$&vtn fall=1 td=1195n
+meas tran o2p when v(ph2b)=$&vtp rise=1 td=1195n
 * the next phase's switches closing
-meas tran c2e when v(bph2e)=$&vt2e rise=1 td=170n
-meas tran c2 when v(bph2)=$&vt2 rise=1 td=170n
-meas tran c2n when v(ph2)=$&vtn rise=1 td=170n
-meas tran c2p when v(ph2b)=$&vtp fall=1 td=170n
-meas tran c1e when v(bph1e)=$&vt1e rise=1 td=195n
-meas tran c1 when v(bph1)=$&vt1 rise=1 td=195n
-meas tran c1n when v(ph1)=$&vtn rise=1 td=195n
-meas tran c1p when v(ph1b)=$&vtp fall=1 td=195n
+meas tran c2e when v(bph2e)=$&vt2e rise=1 td=1170n
+meas tran c2 when v(bph2)=$&vt2 rise=1 td=1170n
+meas tran c2n when v(ph2)=$&vtn rise=1 td=1170n
+meas tran c2p when v(ph2b)=$&vtp fall=1 td=1170n
+meas tran c1e when v(bph1e)=$&vt1e rise=1 td=1195n
+meas tran c1 when v(bph1)=$&vt1 rise=1 td=1195n
+meas tran c1n when v(ph1)=$&vtn rise=1 td=1195n
+meas tran c1p when v(ph1b)=$&vtp fall=1 td=1195n
 
 let late1 = vector(3)
 let late1[0] = o1

@@ -11,71 +11,70 @@ impulse: one DAC packet into each resonator, delay_unit output clock by clock
 * 30 to 34, read at the end of each ph1. The packet waits for clock 30 because the common mode takes
 * about 1 us to settle from the operating point.
 
-vdda_src vdda 0 {vdd}
-vddd_src vddd 0 {vddd}
-vrefp_src vrefps 0 1.15
-vrefn_src vrefns 0 0.65
+* Each copy has its own clock generator, boosters, bias and vcm divider, as one modulator has, so
+* that the phase lines, the boosted lines, vcm and the bias carry the load of one resonator1 and one
+* resonator2. With both copies on one set, the boosted lines carried twice their load and rose
+* 0.4 V less at ss_cold (impulse loading note).
+.subckt impulse_copy vinps vinns clk iref vrefps vrefns bits bitbs outp outn r2p r2n vdda vddd
 rrefp vrefps vrefp 10
 rrefn vrefns vrefn 10
-xvcm vrefp vrefn vcm 0 vcm_divider
-iref_src vdda iref 20u
-vinp_src vinps 0 0.9
-vinn_src vinns 0 0.9
 rinp vinps vinp 50
 rinn vinns vinn 50
-
-vclk clks 0 pulse(0 {vddd} 0 200p 200p 24.8n 50n)
-rclk clks clk 50
+rbit bits bit 100
+rbitb bitbs bitb 100
 xclk clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb latch latchb vddd 0 clockgen
 xbias iref vbn vbnc vbp vbpc vdda 0 bias
+xvcm vrefp vrefn vcm 0 vcm_divider
 xbst1 ph1 bph1 bph2 vcm vddd 0 booster
 xbst2 ph2 bph2 bph1 vcm vddd 0 booster
 xbst1e ph1e bph1e bph2e vcm vddd 0 booster
 xbst2e ph2e bph2e bph1e vcm vddd 0 booster
+xdac bit bitb ph1 ph1b ph2 ph2b vrefp vrefn vcm dp1 dn1 dp2 dn2 vdda 0 vddd 0 dac
+xres vinp vinn dp1 dn1 outp outn vcm
++ ph1 ph1b ph2 ph2b bph1 bph1e bph2 bph2e vbn vbnc vbp vbpc vdda 0 vddd 0 resonator1
+* resonator2's input branch as the load of each resonator1 output
+xload1p vcm outp mim_r2_4
+xload1n vcm outn mim_r2_4
+* resonator2 on the same dac plates, its input branch sampling vcm, with the comparator on delay_sum
+xres2 vcm vcm dp2 dn2 qp qn r2p r2n vcm
++ ph1 ph1b ph2 ph2b bph1 bph1e bph2 bph2e vbn vbnc vbp vbpc vdda 0 resonator2
+xcmp qp qn latch latchb dec decb vbn vdda 0 vddd 0 comparator
+* wire estimates, as in the modulator
+cwph1 ph1 0 50f
+cwph1b ph1b 0 50f
+cwph2 ph2 0 50f
+cwph2b ph2b 0 50f
 cwbph1 bph1 0 100f
 cwbph1e bph1e 0 100f
 cwbph2 bph2 0 100f
 cwbph2e bph2e 0 100f
+cwqp qp 0 30f
+cwqn qn 0 30f
+cdec dec 0 20f
+.ends
+
+vdda_src vdda 0 {vdd}
+vddd_src vddd 0 {vddd}
+vrefp_src vrefps 0 1.15
+vrefn_src vrefns 0 0.65
+vinp_src vinps 0 0.9
+vinn_src vinns 0 0.9
+iref_srca vdda irefa 20u
+iref_srcb vdda irefb 20u
+
+vclk clks 0 pulse(0 {vddd} 0 200p 200p 24.8n 50n)
+rclk clks clk 50
 
 * bit changes mid-ph2, as the comparator's does
 vbita bitas 0 pwl(0 0 1487.5n 0 1487.7n {vddd} 1537.5n {vddd} 1537.7n 0)
 vbitab bitabs 0 pwl(0 {vddd} 1487.5n {vddd} 1487.7n 0 1537.5n 0 1537.7n {vddd})
-rbita bitas bita 100
-rbitab bitabs bitab 100
 vbitb bitbs 0 0
 vbitbb bitbbs 0 {vddd}
-rbitb bitbs bitb 100
-rbitbb bitbbs bitbb 100
 
-xdaca bita bitab ph1 ph1b ph2 ph2b vrefp vrefn vcm dp1a dn1a dp2a dn2a vdda 0 vddd 0 dac
-xdacb bitb bitbb ph1 ph1b ph2 ph2b vrefp vrefn vcm dp1b dn1b dp2b dn2b vdda 0 vddd 0 dac
+xa vinps vinns clk irefa vrefps vrefns bitas bitabs outpa outna r2pa r2na vdda vddd impulse_copy
+xb vinps vinns clk irefb vrefps vrefns bitbs bitbbs outpb outnb r2pb r2nb vdda vddd impulse_copy
 
-xresa vinp vinn dp1a dn1a outpa outna vcm
-+ ph1 ph1b ph2 ph2b bph1 bph1e bph2 bph2e vbn vbnc vbp vbpc vdda 0 vddd 0 resonator1
-xresb vinp vinn dp1b dn1b outpb outnb vcm
-+ ph1 ph1b ph2 ph2b bph1 bph1e bph2 bph2e vbn vbnc vbp vbpc vdda 0 vddd 0 resonator1
-
-* resonator2 input branch as the load of each resonator1 output
-xload1pa vcm outpa mim_r2_4
-xload1na vcm outna mim_r2_4
-xload1pb vcm outpb mim_r2_4
-xload1nb vcm outnb mim_r2_4
-
-* resonator2 on the same dac plates, its input branch sampling vcm, with the comparator on delay_sum
-xres2a vcm vcm dp2a dn2a qpa qna r2pa r2na vcm
-+ ph1 ph1b ph2 ph2b bph1 bph1e bph2 bph2e vbn vbnc vbp vbpc vdda 0 resonator2
-xres2b vcm vcm dp2b dn2b qpb qnb r2pb r2nb vcm
-+ ph1 ph1b ph2 ph2b bph1 bph1e bph2 bph2e vbn vbnc vbp vbpc vdda 0 resonator2
-xcmpa qpa qna latch latchb deca decab vbn vdda 0 vddd 0 comparator
-xcmpb qpb qnb latch latchb decb decbb vbn vdda 0 vddd 0 comparator
-cwqpa qpa 0 30f
-cwqna qna 0 30f
-cwqpb qpb 0 30f
-cwqnb qnb 0 30f
-cdeca deca 0 20f
-cdecb decb 0 20f
-
-.save v(outpa) v(outna) v(outpb) v(outnb) v(r2pa) v(r2na) v(r2pb) v(r2nb) v(vcm)
+.save v(outpa) v(outna) v(outpb) v(outnb) v(r2pa) v(r2na) v(r2pb) v(r2nb) v(xa.vcm) v(xb.vcm)
 .control
 tran 1n 1760n
 let diff1 = v(outpa) - v(outna) - v(outpb) + v(outnb)

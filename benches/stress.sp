@@ -115,7 +115,7 @@ cwire line 0 100f
 define span(a, b) vecmax(abs(a - b))
 define larger(a, b) (a gt b) * a + (a le b) * b
 
-set switch = ( m1 m2 m3 m4 m5 m6 m7 m8 m9 )
+set switch = ( m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 )
 set booster = ( m1 m2 m3 m4 m5 )
 foreach d $switch
   let sw_{$d}_vgs_v = 0
@@ -186,6 +186,10 @@ while run lt 3
     let sw_m9_vgs_v = larger(sw_m9_vgs_v, span(vd, on))
     let sw_m9_vgd_v = larger(sw_m9_vgd_v, span(vd, gate))
     let sw_m9_vds_v = larger(sw_m9_vds_v, span(gate, on))
+    * M10 ctl on bottom
+    let sw_m10_vgs_v = larger(sw_m10_vgs_v, span(on, bottom))
+    let sw_m10_vgd_v = larger(sw_m10_vgd_v, span(on, ctl))
+    let sw_m10_vds_v = larger(sw_m10_vds_v, span(ctl, bottom))
   end
 
   * boosters, inverters

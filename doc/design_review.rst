@@ -5,9 +5,9 @@ The plan was reviewed before design work by readers who had no part in it. They 
 cases through the loop, the budgets and the run times, and each finding below was fixed in the plan
 before any circuit was drawn. A second reading of the plan added R1 and R2. The first transistor
 loop was then read and run (R3 to R12), and the revised plan read again (D12 to D16). R13 came
-from a later run of resonator2's cells. The last column names
-the bench or run that covers each case, or the reason it is still open. A row marked pending stands
-in signoff/pending until it is covered.
+from a later run of resonator2's cells, and R14 to R16 from the crossed-corner runs. The last
+column names the bench or run that covers each case, or the reason it is still open. A row marked
+pending stands in signoff/pending until it is covered.
 
 .. list-table::
    :header-rows: 1
@@ -201,6 +201,31 @@ in signoff/pending until it is covered.
      - serious
      - tgate_c2 (PMOS 25/0.35).
      - delay_step, clocks 43 to 47: 4.83 to 0.06 % at ss_cold.
+   * - R14
+     - resonator1's packet came back at 0.77 and -0.44 (56 %) at ss, -40 C, 1.62 V with low R and
+       C: the impulse bench hung both copies on one clock generator, booster set, vcm divider and
+       bias cell, and the doubled load left the boosted lines creeping up and the open resonator
+       ringing at full swing.
+     - minor
+     - Each copy has its own set, as one modulator does (impulse loading note).
+     - resonator_impulse at every corner; the nine crossings are recorded runs, 1.78 % worst
+       (crossed-corner note).
+   * - R15
+     - The clockgen bench held resonator1's share of the line load as schematic switches with wire
+       estimates; the drawn resonator1 adds 94 to 213 fF on each line. The boosted lines rise
+       0.17 to 0.24 V less than the bench showed, the non-overlap at ss_cold comes within 0.03 ns
+       of its 1.5 ns limit, and vddd draws 322 uW against the plan's 0.3 mW.
+     - minor
+     - The bench carries resonator1 from its extraction. The rows hold; the power target is listed
+       as missed in the README, the boost margin is in the booster note.
+     - clock rows in the clockgen bench at every corner (clock generator edges note).
+   * - R16
+     - At ss_cold the bootstrapped input switch's gate took 14.8 ns of ph1's 23.5 ns to rise
+       (15.7 ns at ss, -40 C, 1.62 V with low R and C): ctl could fall only through a PMOS.
+     - serious
+     - M10, an NMOS on ph1 that pulls ctl to the bottom plate, in the cell and in resonator1's
+       drawing (input switch turn-on note).
+     - input_switch_turn_on (own row, 5 ns) in the clockgen bench.
    * - D12
      - The power table summed to 4.09 mW, over the 4 mW row.
      - serious

@@ -639,6 +639,7 @@ proc input_switch {cell side in out on onb s} {
     device $cell $side pfet_01v8 1 0.15 1 [list bottom$s ctl$s $onb top$s]
     device $cell $side nfet_01v8 1 0.15 1 [list ctl$s bottom$s gate$s vssd]
     device $cell $side pfet_01v8 0.42 0.15 1 [list ctl$s top$s gate$s top$s]
+    device $cell $side nfet_01v8 1 0.15 1 [list ctl$s bottom$s $on vssd]
     device $cell $side nfet_01v8_lvt 8 0.15 4 [list gate$s $on vddd vssd]
     capacitor $cell $side 2.5 ctl$s vssd
     global origin cursor

@@ -19,6 +19,7 @@ T {gate to on, wide so the gate follows on down and vds stays under 1.98 V at ss
 T {13 fF steadies ctl as the gate edge couples in, though ctl still peaks 2 % over vddd} 490 760 0 0 0.20 0.20 {}
 T {wire estimate} 20 1000 0 0 0.20 0.20 {}
 T {wire estimate} 480 1000 0 0 0.20 0.20 {}
+T {pulls ctl to the bottom plate as on rises, below where M6 alone stops; 15 ns to close at ss_cold without it} 950 760 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W=8 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=in}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l2 lab=out}
@@ -76,6 +77,11 @@ C {devices/lab_pin.sym} 0 990 0 1 {name=l42 lab=vssd}
 C {devices/capa.sym} 460 960 0 0 {name=C3 m=1 value=8f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 460 930 0 1 {name=l43 lab=bottom}
 C {devices/lab_pin.sym} 460 990 0 1 {name=l44 lab=vssd}
+C {sky130_fd_pr/nfet_01v8.sym} 920 720 0 0 {name=M10 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 940 690 0 1 {name=l45 lab=ctl}
+C {devices/lab_pin.sym} 940 750 0 1 {name=l46 lab=bottom}
+C {devices/lab_pin.sym} 900 720 0 0 {name=l47 lab=on}
+C {devices/lab_pin.sym} 940 720 0 1 {name=l48 lab=vssd}
 C {devices/iopin.sym} -400 -100 0 0 {name=p1 lab=in}
 C {devices/iopin.sym} -400 -70 0 0 {name=p2 lab=out}
 C {devices/ipin.sym} -400 -40 0 0 {name=p3 lab=on}

@@ -49,7 +49,9 @@ The chain's spectrum at tt from the first transistor loop (Hann window over the 
 
 Design targets of the plan that are missed while their limits hold: the power target of 3.4 mW,
 which the modulator misses since ota_small and then resonator1's ota were reworked (3.85 mW at tt in
-the chain; resonator1 settling note); and
+the chain; resonator1 settling note); the 0.3 mW target for the clock generator, boosters and input
+bootstrap, which draw 324 uW at tt with the drawn resonator1's wiring on their lines (clockgen
+bench, `signoff sim` of this revision; clock generator power note); and
 the 0.3 % settling target of each delay cell, which delay_step reads at up to 0.77 % (ph2) and
 0.79 % (ph1) at tt and 1.05 % (ph2) at ss_hot on resonator1's extracted cells (the same run), where
 the per-cell figure also takes in the capacitor ratios that the extraction shifts. The largest
@@ -148,10 +150,11 @@ At ss_cold a plain gate has almost no overdrive at 0.9 V, so the switches fall i
 The IF input switch is bootstrapped. The switches whose terminals sit at vcm or at a virtual ground
 (summing plates to vcm and to the virtual ground, c3 to the virtual ground, the c2 and c3 resets)
 are single LVT NMOS devices whose gates hang on four boosted phase lines. Each line rests at vcm and
-rises to about vcm + 0.8 vddd (2.24 V at ss_hot, 2.45 V at ff_cold on the heavy lines), so an on
-switch sees about 1.3 V of gate drive and an off switch none. One booster a phase (ph1, ph1e, ph2,
-ph2e) drives its line through a MIM capacitor from vddd, and the partner line holds it at vcm between
-boosts. The signal-side switches keep LVT transmission gates.
+rises by 0.63 to 0.79 vddd with the drawn resonator1's wiring on it (2.02 to 2.06 V at ss_hot and
+2.15 to 2.21 V at ff_cold on the heavy lines, clockgen bench), so an on switch sees 1.1 to 1.3 V of
+gate drive and an off switch none. One booster a phase (ph1, ph1e, ph2, ph2e) drives its line
+through a MIM capacitor from vddd, and the partner line holds it at vcm between boosts (booster
+note). The signal-side switches keep LVT transmission gates.
 
 A boosted NMOS takes its channel charge from vcm when it turns on and returns part of it to the
 other plate, so vcm is held by a divider of about 0.9 kOhm (140 uA from the references) with 10 pF of
@@ -167,7 +170,7 @@ MIM (vcm note).
 | tgate, tgate_r1, tgate_c2 | LVT transmission gates, 2/0.15 with 10/0.35, 10/0.15 with 25/0.35, and 2/0.15 with 25/0.35 for c2 to the output in resonator2 |
 | bswitch, bswitch_r1 | LVT NMOS switches on a boosted line, both 8/0.15 |
 | booster | one boosted line, 0.9 pF MIM driven from vddd, held at vcm by the partner line |
-| input_switch | bootstrapped NMOS sampling switch for the IF |
+| input_switch | bootstrapped NMOS sampling switch for the IF; an NMOS on ph1 pulls its control node down so that it closes within 1.5 ns at ss_cold |
 | comparator | preamp, regenerative latch and an output latch that holds bit for a full period |
 | dac | reference switches: an NMOS for vrefn, a PMOS for vrefp, LVT gates for vcm |
 | bias | wide-swing cascode bias from iref with a start-up circuit |

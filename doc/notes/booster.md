@@ -4,7 +4,8 @@ The switches whose terminals sit at vcm or at an OTA virtual ground are single L
 (bswitch_r1 in resonator1, bswitch in resonator2). Their gates hang on four boosted lines, one for
 each of ph1, ph1e, ph2 and ph2e, and each line comes from one booster (xschem/booster.sch) shared by
 both resonators. A boosted line rests at vcm and rises to about vcm + 0.8 vddd while its phase is
-high, so an on switch gets 1.34 to 1.40 V of gate drive at ss_cold and an off switch sits at zero
+high. With the drawn resonator1's wiring on the lines an on switch gets 1.13 to 1.28 V of gate drive
+at ss_cold (1.34 to 1.40 V on the estimated loads before), and an off switch sits at zero
 gate-source voltage.
 
 ## How it works
@@ -18,8 +19,8 @@ lifts the line by vddd times C1 / (C1 + Cline). When in falls, bot takes the sam
 the line returns to vcm. The boost charge comes from vddd through bot, and vcm only tops up what
 leaks, so the lines draw no net charge from the divider each clock.
 
-For example, at tt the ph1e line rests at 0.898 V and rises to 2.351 V, a step of 1.45 V or 0.81
-vddd, within 0.27 ns of ph1e crossing half supply.
+For example, at tt the ph1e line rests at 0.896 V and rises to 2.140 V, a step of 1.24 V or 0.69
+vddd, within 0.39 ns of ph1e crossing half supply (clockgen bench with the drawn resonator1).
 
 | Pin | Direction | Description |
 |---|---|---|
@@ -33,9 +34,19 @@ vddd, within 0.27 ns of ph1e crossing half supply.
 
 The four lines do not carry the same load. The ph1e and ph2 lines carry 8 bswitch_r1 and 8 bswitch
 gates and 100 fF of wire, about 0.22 pF when boosted (taken from the step at tt). The ph1 and ph2e
-lines carry half the switches and the same wire, about 0.16 pF. One cell serves all four, and C1 is
-sized at four times the heavier load. The heavier lines rise by 0.78 to 0.83 vddd over the corners,
-and the lighter ones further, by 0.83 to 0.87 vddd.
+lines carry half the switches and the same wire, about 0.16 pF. One cell serves all four, and C1 was
+sized at four times the heavier load. On those estimated loads the heavier lines rose by 0.78 to
+0.83 vddd over the corners, and the lighter ones by 0.83 to 0.87 vddd.
+
+The drawn resonator1 adds its own wiring: its extraction puts 154 fF on the ph2 line, 156 fF on
+ph1e, 135 fF on ph1 and 94 fF on ph2e, 47 fF of it between ph1 and ph2. C1 is then about 2.4 times
+the heavier load, and with resonator1 from its extraction in the clockgen bench the heavier lines
+rise by 0.63 to 0.72 vddd over the corners and the lighter ones by 0.69 to 0.79 vddd. C1 stays as drawn: at ss_cold
+the ph2 line still gives its switches 1.13 V of gate drive, 0.40 V above the gate voltage at which
+a boosted switch keeps 1 % of its on conductance, and every row that those switches serve is met
+(impulse, delay_step, chain). A larger C1 would raise the lines at ff_cold back towards the 1.69 V
+over vcm of the device-voltage budget below, and would add to the vddd power, which already runs
+past its 0.3 mW target (clock generator power note).
 
 | Device | Size | Reason |
 |---|---|---|
@@ -47,8 +58,9 @@ and the lighter ones further, by 0.83 to 0.87 vddd.
 
 ## Device voltages
 
-The highest line is ph2e at ff_cold. Over its boost it stays at or above 2.547 V (clockgen bench),
-and its peak in the scratch run below is 2.58 V, 1.69 V above vcm, so its switches see at most
+The highest line is ph2e at ff_cold. On the estimated loads it stayed at or above 2.547 V over its
+boost (clockgen bench; 2.368 V with resonator1 as drawn), and its peak in the scratch run below,
+which carried only the estimated loads, is 2.58 V, 1.69 V above vcm, so its switches see at most
 1.69 V from gate to source. The 0.14 V kick of the virtual ground at the start of ph2 lands on this
 line's switches and takes them to about 1.83 V, which leaves 0.15 V for overload. M5 sees the same
 1.69 V from gate to source while it holds, and from drain to source while its own line is boosted.
@@ -90,21 +102,25 @@ the ph1 NMOS gates, which open first among the late switches.
 
 ## Results
 
-Runs are `signoff sim signoff/modulator.toml clockgen --corner C --out build/sim-clockgen-C`.
+Runs are `signoff sim signoff/modulator.toml clockgen --corner C --samples 0` on this revision,
+with resonator1 on the lines from its extraction (clock generator edges note).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Target |
 |---|---|---|---|---|---|
-| nonoverlap_min_ns (half supply) | 0.87 | 1.22 | 1.26 | 0.63 | 0.5 |
-| nonoverlap_max_ns (half supply) | 0.91 | 1.28 | 1.32 | 0.66 | 1.5 |
-| nonoverlap_switch_min_ns | 0.76 | 1.09 | 1.15 | 0.55 | 0.5 |
-| early_lead_min_ns (switch thresholds) | 0.72 | 1.06 | 1.05 | 0.48 | 0.3 |
-| window_ns | 24.10 | 23.74 | 23.68 | 24.34 | 21 at ss_hot |
-| ph1e and ph2 line high (V) | 2.351, 2.350 | 2.238, 2.239 | 2.245, 2.244 | 2.451, 2.448 | |
-| ph1 and ph2e line high (V) | 2.425, 2.430 | 2.298, 2.303 | 2.301, 2.307 | 2.541, 2.547 | |
-| line low, all four (V) | 0.898 to 0.905 | 0.898 to 0.903 | 0.899 to 0.906 | 0.898 to 0.907 | |
-| line_up_max_ns | 0.27 | 0.35 | 0.36 | 0.21 | |
-| line_down_max_ns | 0.22 | 0.31 | 0.29 | 0.16 | |
-| power_uw | 232 | 190 | 176 | 278 | 300 at tt |
+| nonoverlap_min_ns (half supply) | 0.933 | 1.331 | 1.388 | 0.668 | 0.5 |
+| nonoverlap_max_ns (half supply) | 1.011 | 1.426 | 1.475 | 0.733 | 1.5 |
+| nonoverlap_switch_min_ns | 0.834 | 1.183 | 1.259 | 0.604 | 0.5 |
+| early_lead_min_ns (switch thresholds) | 0.884 | 1.271 | 1.264 | 0.597 | 0.3 |
+| window_ns | 23.99 | 23.59 | 23.54 | 24.26 | 21 at ss_hot |
+| ph1e and ph2 line high (V) | 2.139, 2.093 | 2.059, 2.021 | 2.066, 2.026 | 2.205, 2.151 | |
+| ph1 and ph2e line high (V) | 2.187, 2.279 | 2.098, 2.178 | 2.101, 2.180 | 2.262, 2.368 | |
+| line low, all four (V) | 0.896 to 0.903 | 0.896 to 0.903 | 0.897 to 0.903 | 0.896 to 0.903 | |
+| line_up_max_ns | 0.39 | 0.54 | 0.58 | 0.29 | |
+| line_down_max_ns | 0.36 | 0.52 | 0.50 | 0.25 | |
+| power_uw (everything on vddd) | 329 | 273 | 259 | 388 | 300 at tt |
+
+On the estimated loads before, the ph1e and ph2 lines rose to 2.35 V at tt, 2.24 V at ss_hot and
+ss_cold and 2.45 V at ff_cold, and the bench read 232 uW at tt.
 
 A line's high level is the lowest it reaches over two boosts, and its low level the highest it
 reaches late in the partner's phase. line_up_max_ns and line_down_max_ns run from the booster's in

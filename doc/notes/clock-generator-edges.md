@@ -87,8 +87,8 @@ at tt and ss_cold from the same bench deck run by hand with the same cells):
 | ff_cold | new | 0.652 | 0.671 | 0.596 | 24.33 | 193.7 |
 
 The limits are 0.5 and 1.5 ns on the non-overlap, 0.3 ns on the early lead and 21 ns on the window.
-The tightest margin is now the non-overlap at ss_cold, 0.10 ns under its limit, where the slower
-early rise adds to the gap.
+The tightest margin was then the non-overlap at ss_cold, 0.10 ns under its limit, where the slower
+early rise adds to the gap. With resonator1 on the lines as drawn it is 0.025 ns (next section).
 
 Every clock row holds at the four corners. The chain's power at tt on the 25-clock record went from
 3.850 to 3.847 mW, because the capacitors add less than the smaller early drivers save in their
@@ -116,3 +116,32 @@ ramping from 20 us). In runs 0 and 1 the late lines also dip by about 0.1 V, but
 still ramping, so their figure there stays near 1.99 V. The input switch's gate dips
 as well, which sets 2.032 V on M2 and M9. Holding ff_cold to 1.98 V therefore needs the late lines
 and their loads looked at next, along with the input switch's own dip.
+
+## With resonator1 as drawn on the lines
+
+The clockgen bench used to hang resonator1's share of the load on the lines as schematic switches
+and cmfb cells with the same wire estimates as everywhere else. The drawn resonator1's extraction
+carries 176 to 213 fF of its own wiring on each of ph1, ph1b, ph2 and ph2b and 94 to 156 fF on each
+boosted line, so the bench now instantiates resonator1 from its extraction, biased by the bias cell
+and loaded by resonator2's input branch, and measures after 20 clocks, once its cells have reached
+their working common mode. `signoff sim signoff/modulator.toml clockgen --corner C --samples 0`,
+the old bench on the cells before the input switch gained M10 (input switch turn-on note), the new
+bench on this revision's cells. With the new bench, M10 moves these figures by 5 ps at most.
+
+| Corner | Bench | nonoverlap_min_ns | nonoverlap_max_ns | early_lead_min_ns | window_ns | nonoverlap_switch_min_ns |
+|---|---|---|---|---|---|---|
+| tt | old | 0.903 | 0.936 | 0.881 | 24.09 | 0.766 |
+| tt | new | 0.933 | 1.011 | 0.884 | 23.99 | 0.834 |
+| ss_hot | old | 1.272 | 1.335 | 1.270 | 23.72 | 1.091 |
+| ss_hot | new | 1.331 | 1.426 | 1.271 | 23.59 | 1.183 |
+| ss_cold | old | 1.315 | 1.395 | 1.260 | 23.67 | 1.157 |
+| ss_cold | new | 1.388 | 1.475 | 1.264 | 23.54 | 1.259 |
+| ff_cold | old | 0.652 | 0.669 | 0.591 | 24.33 | 0.552 |
+| ff_cold | new | 0.668 | 0.733 | 0.597 | 24.26 | 0.604 |
+
+Every clock row still holds, but the heavier late lines widen the gaps, and the non-overlap at
+ss_cold is now 0.025 ns under its 1.5 ns limit. The non-overlap runs from 0.67 ns at ff_cold to
+1.48 ns at ss_cold, a ratio of 2.2 inside a window whose ends are a ratio of 3 apart, so shorter
+delays in the non-overlap path could centre it (about 1.38 ns at ss_cold for 0.63 ns at ff_cold);
+that was not done here. The boosted lines' levels are in the booster note.
+

@@ -186,5 +186,40 @@ clocks ss_cold_lowrc read 13.4 %, on the ring's last step in clock 42.
 At ss_cold_lowrc resonator1's packet comes back at 0.77 and then -0.44 instead of 1 and -1, with
 0.11 left in the clock that should read 0. The same run without tgate_c2 reads 54.7 %, and clockgen
 meets all four clock rows there (non-overlap 1.31 to 1.36 ns, lead 1.33 ns, window 23.7 ns), so
-the loss is resonator1's own. It met 2 % on the revision before e6f4ace (table above). We have not
-traced it, and it stays under crossings in signoff/pending.
+the loss looked like resonator1's own. It met 2 % on the revision before e6f4ace (table above).
+The next section traces it to the bench: both copies shared one clock generator, one set of
+boosters, one vcm divider and one bias cell.
+
+## With the modulator's loads in impulse and clockgen
+
+The impulse bench now gives each of its two copies its own clock generator, boosters, vcm divider
+and bias cell (impulse loading note), and the clockgen bench now carries resonator1 from its
+extraction instead of resonator1's switches and cmfb cells with wire estimates (clock generator
+edges note). The input switch gained M10 (input switch turn-on note). Both benches ran at every
+crossing above and at two more, ss_cold with high R and low C and ss_cold with low R and high C
+(each at ss, 1.62 V, -40 C), as `signoff sim signoff/modulator.toml BENCH --corner C --samples 0`
+in the scratch copy. The impulse runs came before M10, whose input switches sample the same 0.9 V
+in both copies; the clockgen runs are on this revision.
+
+| Crossing | impulse, resonator1 | impulse, resonator2 | non-overlap | early lead | window | ph2 line high | input_gate_on_ns |
+|---|---|---|---|---|---|---|---|
+| sf_cold | 1.14 % | 0.77 % | 1.31 to 1.38 ns | 1.29 ns | 23.63 ns | 2.017 V | 1.28 (6.99 without M10) |
+| fs_cold | 1.01 % | 0.80 % | 1.13 to 1.21 ns | 1.02 ns | 23.80 ns | 2.025 V | 1.13 (4.08) |
+| ff_hot_lowv | 1.44 % | 1.78 % | 0.99 to 1.09 ns | 1.09 ns | 23.92 ns | 1.927 V | 0.80 |
+| ss_hot_highv | 1.29 % | 1.32 % | 0.94 to 1.01 ns | 0.84 ns | 24.00 ns | 2.261 V | 0.70 |
+| tt_hot_lowv | 1.27 % | 1.51 % | 1.14 to 1.24 ns | 1.18 ns | 23.77 ns | 1.976 V | 0.96 (1.60) |
+| ss_cold_lowrc | 1.27 % | 0.39 % | 1.36 to 1.46 ns | 1.33 ns | 23.55 ns | 1.943 V | 1.40 (15.72) |
+| ff_cold_highrc | 1.02 % | 0.93 % | 0.69 to 0.73 ns | 0.56 ns | 24.26 ns | 2.256 V | 0.55 |
+| ss_cold, high R, low C | 1.27 % | 0.33 % | 1.36 to 1.46 ns | 1.33 ns | 23.55 ns | 1.942 V | 1.40 |
+| ss_cold, low R, high C | 0.98 % | 0.78 % | not run | | | | |
+
+resonator_impulse holds at every crossing, 1.78 % at worst (resonator2 at ff_hot_lowv), and the
+four clock rows and input_switch_turn_on (5 ns) hold at every crossing run. The ph2 line is the most
+heavily loaded boosted line, and at ss_cold_lowrc it gives its switches 1.04 V of gate drive over
+vcm, 0.32 V above the gate voltage at which a boosted switch keeps 1 % of its on conductance
+(1.62 V there).
+
+delay_step ran again at sf_cold and fs_cold on this revision: cell_common_mode still misses there
+(21.6 and 20.7 mV, delay_unit_r1), with dm_stability at 0.035 and 0.050 % and vcm_accuracy at 3.7
+and 5.1 mV. It was not run again at the other crossings: its deck already had one clock generator,
+one set of boosters and resonator1 from its extraction.
