@@ -13,8 +13,9 @@ impulse: one DAC packet into each resonator, delay_unit output clock by clock
 
 * Each copy has its own clock generator, boosters, bias and vcm divider, as one modulator has, so
 * that the phase lines, the boosted lines, vcm and the bias carry the load of one resonator1 and one
-* resonator2. With both copies on one set, the boosted lines carried twice their load and rose
-* 0.4 V less at ss_cold (impulse loading note).
+* resonator2. With both copies on one set, the boosted lines carried twice their load, rose about
+* 0.2 V less, and at ss with low capacitors at -40 C were still creeping up in clock 29 (impulse
+* loading note).
 .subckt impulse_copy vinps vinns clk iref vrefps vrefns bits bitbs outp outn r2p r2n vdda vddd
 rrefp vrefps vrefp 10
 rrefn vrefns vrefn 10

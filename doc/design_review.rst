@@ -5,9 +5,9 @@ The plan was reviewed before design work by readers who had no part in it. They 
 cases through the loop, the budgets and the run times, and each finding below was fixed in the plan
 before any circuit was drawn. A second reading of the plan added R1 and R2. The first transistor
 loop was then read and run (R3 to R12), and the revised plan read again (D12 to D16). R13 came
-from a later run of resonator2's cells, and R14 to R16 from the crossed-corner runs. The last
-column names the bench or run that covers each case, or the reason it is still open. A row marked
-pending stands in signoff/pending until it is covered.
+from a later run of resonator2's cells, R14 to R16 from the crossed-corner runs and R17 from a CI
+run's mismatch samples. The last column names the bench or run that covers each case, or the
+reason it is still open. A row marked pending stands in signoff/pending until it is covered.
 
 .. list-table::
    :header-rows: 1
@@ -213,7 +213,7 @@ pending stands in signoff/pending until it is covered.
    * - R15
      - The clockgen bench held resonator1's share of the line load as schematic switches with wire
        estimates; the drawn resonator1 adds 94 to 213 fF on each line. The boosted lines rise
-       0.17 to 0.24 V less than the bench showed, the non-overlap at ss_cold comes within 0.03 ns
+       0.11 to 0.25 V less than the bench showed, the non-overlap at ss_cold comes within 0.03 ns
        of its 1.5 ns limit, and vddd draws 322 uW against the plan's 0.3 mW.
      - minor
      - The bench carries resonator1 from its extraction. The rows hold; the power target is listed
@@ -226,6 +226,14 @@ pending stands in signoff/pending until it is covered.
      - M10, an NMOS on ph1 that pulls ctl to the bottom plate, in the cell and in resonator1's
        drawing (input switch turn-on note).
      - input_switch_turn_on (own row, 5 ns) in the clockgen bench.
+   * - R17
+     - resonator2's delay cells spread 4.6 to 4.8 mV rms in offset over twenty mismatch samples at
+       tt, so ten samples miss the 10 mV of cell_offset_mismatch about as often as not (12.6 mV
+       in one of the ten of the CI run of eaf791f).
+     - serious
+     - Pending: ota_small's input pair, sinks and PMOS sources need about four times their area,
+       and the cmfb larger sense capacitors (cell offset mismatch note).
+     - cell_offset_mismatch in delay_step's ten samples at tt (pending).
    * - D12
      - The power table summed to 4.09 mW, over the 4 mW row.
      - serious

@@ -24,21 +24,23 @@ The model and logic rows are not built yet.
 
 | Row | Limit | Figure | Source and run |
 |---|---|---|---|
-| function_typical: I/Q level of a -6 dBFS tone at 5.078125 MHz | -7 to -5 dBFS | -6.48 dBFS at tt | extracted ota and resonator1, chain in the modulator configuration's `signoff run` (clean-clone CI of ecd6274; the commit after it changes only documents) |
-| function_corners: in-band SNDR, 1024-clock record | 55 dB | 59.4 dB worst (ff_cold); 62.4 dB at tt, 73.9 dB at ss_hot, 67.1 dB at ss_cold | the same run |
-| power | 4 mW at tt | 3.85 mW (3.44, 3.38 and 4.25 mW at ss_hot, ss_cold and ff_cold) | the same run |
+| function_typical: I/Q level of a -6 dBFS tone at 5.078125 MHz | -7 to -5 dBFS | -6.47 dBFS at tt | extracted ota and resonator1, chain in the modulator configuration's `signoff run` (clean-clone CI of eaf791f; the commit after it changes only documents, a comment in the impulse bench and signoff/pending) |
+| function_corners: in-band SNDR, 1024-clock record | 55 dB | 61.9 dB worst (ff_cold); 70.1 dB at tt, 71.7 dB at ss_hot, 62.9 dB at ss_cold | the same run |
+| power | 4 mW at tt | 3.86 mW (3.44, 3.38 and 4.26 mW at ss_hot, ss_cold and ff_cold) | the same run |
 | ota_dc_gain, ota_ugf, ota_phase_margin (both OTAs) | 60 dB, 80 MHz, 60 deg | 65.1 dB worst, 230 MHz and 65.2 deg at ss_hot (ota_small; ota 66.4 dB, 306 MHz and 72.6 deg); 60.96 deg worst over the corners (ota_phase_margin_all, ff_cold) | ota extracted, ota_small schematic, the same run |
-| resonator_impulse (own row) | 2 % | 1.86 % worst (resonator2 at ss_hot; resonator1 1.69 % there), 1.18, 1.08 and 1.28 % at tt, ss_cold and ff_cold; 1.77 % worst at six of the seven crossings, and 56 % on resonator1 at ss, -40 C, 1.62 V with low R and C (missed, listed under crossings in signoff/pending) | extracted resonator1, the same run; crossings from `signoff sim` in a scratch copy with the crossings added (resonator2 transfer overshoot and crossed-corner notes) |
-| dm_stability, cm_stability (drawn resonator1) | 10 % | 0.006 % (ff_cold) and 0 % worst | extracted, resonator1 configuration's `signoff run` in the same CI run, SIGNOFF PASS |
-| dm_stability, cm_stability, cell_common_mode, vcm_accuracy (all four cells) | 10 %, 10 %, 20 mV, 10 mV | 0.06 % worst (ss_cold, where the cells with tgate read 4.83 % on resonator2's delay_sum), 0 %, vcm 6.1 mV worst (ss_hot); cell_common_mode 17.4, 12.5 and 15.2 mV at tt, ss_hot and ss_cold and 23.0 mV at ff_cold (missed on delay_unit_r1, pending) | extracted resonator1, delay_step in the same run; the figure with tgate from `signoff sim` (resonator2 transfer overshoot and cold common-mode notes) |
-| resonator1 layout | DRC clean, LVS match | 0 errors, LVS match; resonator1 163,630 um2, ota 6,690 um2 | resonator1 configuration in the same CI run |
-| device_voltage (own, ss_cold and ff_cold) | 1.98 V | 1.811 V at ss_cold; 2.051 V at ff_cold (missed: the late line ph2 dips below ground at its edge) | schematic, stress in the same run (clock generator edges note) |
+| resonator_impulse (own row) | 2 % | 1.65 % worst (resonator2 at ss_hot; resonator1 1.47 % there), 1.23, 0.98 and 1.29 % at tt, ss_cold and ff_cold; 1.78 % worst at the nine crossings run | extracted resonator1, the same run; each copy on its own clock generator, boosters, bias and vcm divider (impulse loading note); crossings from `signoff sim` in a scratch copy with the crossings added, on the cells before the input switch's M10 (crossed-corner note) |
+| dm_stability, cm_stability (drawn resonator1) | 10 % | 0.0058 % (ff_cold) and 0 % worst | extracted, resonator1 configuration's `signoff run` in the same CI run, SIGNOFF PASS |
+| dm_stability, cm_stability, cell_common_mode, vcm_accuracy (all four cells) | 10 %, 10 %, 20 mV, 10 mV | 0.06 % worst (ss_cold, where the cells with tgate read 4.83 % on resonator2's delay_sum), 0 %, vcm 6.2 mV worst (ss_hot); cell_common_mode 17.4, 12.3 and 15.1 mV at tt, ss_hot and ss_cold and 22.9 mV at ff_cold (missed on delay_unit_r1, pending) | extracted resonator1, delay_step in the same run; the figure with tgate from `signoff sim` (resonator2 transfer overshoot and cold common-mode notes) |
+| resonator1 layout | DRC clean, LVS match | 0 errors, LVS match; resonator1 165,650 um2, ota 6,690 um2 | resonator1 configuration in the same CI run |
+| device_voltage (own, ss_cold and ff_cold) | 1.98 V | 1.820 V at ss_cold; 2.052 V at ff_cold (missed: the late line ph2 dips below ground at its edge) | schematic, stress in the same run (clock generator edges note) |
 | bias_startup, bias_startup_crossed (own) | 5 us | 0.85 us at ss_hot, 0.92 us worst over 1.62 and 1.98 V, -40 and 85 C | the same run |
 | ota_headroom (own row, ss_cold) | 100 mV | 104.8 mV; 8.7 mV at ss_hot (missed, own row ota_headroom_hot) | extracted ota, headroom in the same run |
-| clock rows (own) | 0.5 to 1.5 ns, 0.3 ns lead, 21 ns window | non-overlap 0.65 to 1.39 ns, lead 0.59 ns worst at the switch thresholds, window 23.7 ns at ss_cold | schematic, clockgen in the same run (clock generator edges note) |
+| clock rows (own) | 0.5 to 1.5 ns, 0.3 ns lead, 21 ns window | non-overlap 0.67 to 1.475 ns, lead 0.60 ns worst at the switch thresholds, window 23.5 ns at ss_cold | clockgen in the same run, with resonator1 on the lines from its extraction (clock generator edges note) |
+| input_switch_turn_on (own) | 5 ns | 1.46 ns worst (ss_cold), 0.53 ns at ff_cold; 14.8 ns at ss_cold before the input switch's M10 | the same run (input switch turn-on note) |
 | comparator_decision, kickback, moving input, crossed decision (own) | 5 ns, 2 mV | 3.28 ns worst (ss_cold), 0.23 mV; moving input 3.29 ns; 3.28 ns worst crossed | schematic, comparator in the same run (comparator note) |
 | ota_phase_margin_crossed (own) | 60 deg | 60.6 deg, ota_small on ff at -40 C and 1.62 V | the same run |
-| resonator_impulse_mismatch (own, ten seeds at tt) | 2 % | 1.33 % worst | extracted resonator1, the same run |
+| resonator_impulse_mismatch (own, ten seeds at tt) | 2 % | 1.36 % worst | extracted resonator1, the same run |
+| cell_offset_mismatch (own, ten seeds at tt) | 10 mV | 12.6 mV on resonator2's delay_unit in one sample of ten (missed, pending); resonator2's cells spread 4.6 to 4.8 mV rms over twenty samples | extracted resonator1, delay_step in the same run and on the revision before (cell offset mismatch note) |
 | comparator offset over ten seeds (own) | 30 mV, 3 sigma | 13.7 mV above and 14.9 mV below the mean | schematic, comparator_offset at tt in the same run |
 | peak_sndr, dynamic_range, sfdr, idle_noise_mismatch, model_agreement | see the specification | not built | the model comes later |
 | logic rows (bench, reset test, slack, routing) | 0 failures, 0 unknowns, no negative slack | not built | the logic bench and flow come later |
@@ -58,19 +60,22 @@ the per-cell figure also takes in the capacitor ratios that the extraction shift
 errors fall on resonator1's delay_sum in clock 44, a step of 0.09 V, where 1 % is about 1 mV. The
 chain's truncation tolerance misses its own 0.1 % check (truncation-tolerance note).
 
-CI misses the specification's 30-minute aim by about 36 minutes. A clean-clone run of `.ci/run`
-on ecd6274, with an empty HOME, took 66 minutes, inside the 90 minutes that CI allows. The four
-chains (1,100 clocks each) set its length: 37 minutes at tt and ss_hot, 45 at ss_cold and 65 at
-ff_cold, with up to ten simulations sharing the eight cores. ff_cold had passed 100 minutes on
-5d84ee3, the revision before e6f4ace. The clock generator's early phase lines were driven far harder
-than their load needed, and at the cold corners their edges made the integrator ring and reject
-time points; with them mended the 25-clock ff_cold record takes 43 % fewer Newton iterations (clock
-generator edges note). The chain's limit stays at 120 minutes.
+CI misses the specification's 30-minute aim by about 4 minutes. A clean-clone run of `.ci/run`
+on eaf791f, with an empty HOME, took 34 minutes, inside the 90 minutes that CI allows. The four
+chains (1,100 clocks each) set its length: 21 minutes at tt and ss_hot, 25 at ss_cold and 34 at
+ff_cold, with up to ten simulations sharing the eight cores. On ecd6274, the revision before the
+input switch gained M10, the same run took 66 minutes, with the chains at 37, 37, 45 and 65
+minutes, and ff_cold had passed 100 minutes on 5d84ee3. M10 is the only change in the chain's
+circuit between those runs; which of the bootstrap's edges cost the time before was not traced. The
+clock generator's early phase lines had also been driven far harder than their load needed, and
+with them mended the 25-clock ff_cold record takes 43 % fewer Newton iterations (clock generator
+edges note). The chain's limit stays at 120 minutes.
 
-Note that the ff_cold chain's SNDR reads 59.4 dB in that run and read 57.9 dB on e6f4ace, against
-65 to 69 dB on earlier revisions, while the other corners moved by a few dB either way. On e6f4ace
-its noise between 4 and 6 MHz sat about 9 dB above the other corners', so the notch is shallower
-there. The cause is not traced yet (chain run-time note).
+The chain's SNDR moves by several dB between revisions whose loop has not changed: on eaf791f it
+reads 70.1, 71.7, 62.9 and 61.9 dB at tt, ss_hot, ss_cold and ff_cold, against 62.4, 73.9, 67.1
+and 59.4 dB on ecd6274. On e6f4ace the ff_cold chain read 57.9 dB, with its noise between 4 and
+6 MHz about 9 dB above the other corners', so the notch was shallower there. The cause is not
+traced yet (chain run-time note).
 
 ## Tools and commands
 
@@ -151,7 +156,7 @@ The IF input switch is bootstrapped. The switches whose terminals sit at vcm or 
 (summing plates to vcm and to the virtual ground, c3 to the virtual ground, the c2 and c3 resets)
 are single LVT NMOS devices whose gates hang on four boosted phase lines. Each line rests at vcm and
 rises by 0.63 to 0.79 vddd with the drawn resonator1's wiring on it (2.02 to 2.06 V at ss_hot and
-2.15 to 2.21 V at ff_cold on the heavy lines, clockgen bench), so an on switch sees 1.1 to 1.3 V of
+2.15 to 2.21 V at ff_cold on the heavy lines, clockgen bench), so an on switch sees 1.1 to 1.5 V of
 gate drive and an off switch none. One booster a phase (ph1, ph1e, ph2, ph2e) drives its line
 through a MIM capacitor from vddd, and the partner line holds it at vcm between boosts (booster
 note). The signal-side switches keep LVT transmission gates.

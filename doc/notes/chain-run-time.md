@@ -210,3 +210,19 @@ longer) passed in 66 minutes with an empty HOME:
 The times are the file times of each chain's deck and log in the run's folder. For the last seven minutes
 ten scratch delay_step runs shared the machine with the ff_cold chain.
 
+
+The clean-clone run on eaf791f (the input switch's M10 in the cell and in resonator1's drawing,
+the impulse and clockgen benches on the modulator's loads) ran in 34 minutes with an empty HOME, and the configuration gave SIGNOFF FAIL on cell_offset_mismatch alone, which is now
+pending (cell offset mismatch note):
+
+| Corner | Chain time | sndr_db | power_mw |
+|---|---|---|---|
+| tt | 21 min | 70.05 | 3.86 |
+| ss_hot | 21 min | 71.67 | 3.44 |
+| ss_cold | 25 min | 62.86 | 3.38 |
+| ff_cold | 34 min | 61.94 | 4.26 |
+
+The chain deck did not change, and M10 is the only change in the circuit that it simulates, so the
+bootstrap's closing edge as it was before M10 (1.34 ns at tt and 14.8 ns at ss_cold, input switch
+turn-on note) looks like what cost the time; the time points were not counted to show it. The SNDR moved
+by up to 7.7 dB at tt between the two runs, in both directions over the corners.

@@ -104,7 +104,8 @@ for resonator2 and the extracted resonator1.
 At the seven crossings of the crossed-corner note impulse reads 1.77 % worst at six of them
 (resonator2 at ff, 85 C, 1.62 V, where the landed cells read 1.83 %). At ss, -40 C, 1.62 V with low
 R and C resonator1 reads 56.0 % (resonator2 1.83 %), and 54.7 % on the landed cells, so that miss
-is not from this change (crossed-corner note). delay_step at sf_cold, fs_cold and ss_cold_lowrc
+is not from this change (crossed-corner note). It was later traced to the impulse bench, whose two
+copies shared one clock generator and one set of boosters (impulse loading note). delay_step at sf_cold, fs_cold and ss_cold_lowrc
 reads dm_stability at 0.035, 0.050 and 0.047 %. Each of these is a `signoff sim` in a scratch copy
 whose limits file had the crossings added.
 
