@@ -111,6 +111,10 @@ cwire line 0 100f
 .save v(xbst1.inb) v(xbst1.bot) v(xbst2.inb) v(xbst2.bot)
 .save v(xbst1e.inb) v(xbst1e.bot) v(xbst2e.inb) v(xbst2e.bot)
 
+* The clock edges settle in a few ps, and with the default truncation tolerance the step that lands
+* on an edge's foot rings the line 25 to 70 mV past the rail for one point (clock generator edges note).
+.option trtol=1
+
 .control
 define span(a, b) vecmax(abs(a - b))
 define larger(a, b) (a gt b) * a + (a le b) * b

@@ -124,9 +124,10 @@ reason it is still open. A row marked pending stands in signoff/pending until it
      - The bootstrap pulls its gate down into the clock line itself, so no internal node swings past
        its neighbours (input switch cell). M9, which returns the gate to the line, is widened to
        8/0.15 so the gate follows the line down as ph1 falls.
-     - device_voltage (1.98 V) on the stress bench at ss_cold and ff_cold: 1.880 V at ss_cold,
-       2.062 V at ff_cold, where the clock lines' own edges pass the rails (pending, input-switch
-       stress note). The landed cell read 1.898 V at tt and 1.817 V at ss_hot.
+     - device_voltage (1.98 V) on the stress bench at ss_cold and ff_cold, with trtol=1: 1.980 V
+       at ss_cold (M9 at the opening edge), 2.026 V at ff_cold, where the gate-drain kicks of the
+       clock and booster stages carry nodes past the rails (pending, clock generator edges note);
+       1.880 V at tt and 1.900 V at ss_hot in `signoff sim` runs.
    * - R5
      - delay_step and impulse took vcm from an ideal source, drove the DAC plates from ideal
        sources, and impulse had no source resistance at its inputs.
@@ -162,10 +163,12 @@ reason it is still open. A row marked pending stands in signoff/pending until it
        50 mV off vcm.
      - minor
      - A row on each cell's output common mode against vcm. The offset it found came from the
-       OTAs' current balance against the bias cell; ota's sinks now have the bias cell's finger
-       width, and vbn and vbp are decoupled (cold common-mode note).
-     - cell_common_mode (20 mV) in delay_step: met at tt and ss_cold, 23.3 mV at ff_cold on
-       delay_unit_r1 (pending).
+       OTAs' current balance against the bias cell and from the drawn channel, which ran vbn, vbp
+       and vcm beside clock lines; ota's sinks now have the bias cell's finger width, vbn and vbp
+       are decoupled, and the biases and vcm take the channel's lowest tracks between vssa and vdda
+       (cold common-mode note).
+     - cell_common_mode (20 mV) in delay_step at every corner: 15.3 mV worst (ff_cold,
+       delay_unit_r1) in `signoff sim` runs; 18.3 and 19.9 mV at the sf and fs cold crossings.
    * - R9
      - The comparator bench held its input still, while in the loop it moves up to 150 mV within
        1.5 ns of the latch edge.
@@ -247,8 +250,9 @@ reason it is still open. A row marked pending stands in signoff/pending until it
      - Lines swing from vcm to about vcm + 0.8 vddd (booster note).
      - The clockgen bench prints each line's high level (2.45 to 2.55 V at ff_cold). The stress
        bench reads M5 at 1.68 V at most. The early lines' ringing is gone (clock generator edges
-       note), and ff_cold now reads 2.051 V on the booster of ph2, whose late line dips below
-       ground (device_voltage, pending).
+       note). ff_cold reads 2.026 V on the boosters' first inverter, from the gate-drain kicks of
+       the driving stages; the 2.051 V read before was trapezoidal ringing (device_voltage,
+       pending, clock generator edges note).
    * - D14
      - A booster that refills from vcm pulls vcm 12 to 30 mV low.
      - minor

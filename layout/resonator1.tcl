@@ -778,12 +778,14 @@ proc kind {name quiet shield} {
     return loud
 }
 
-# tracks, lowest first, the longest nets placed first
-# A quiet net has only a supply, a bias, vcm or an empty track beside it, so that no two signal
-# tracks and no signal and clock track run side by side. The two halves of a net that stays on one
-# side of the centre share a track, so that p and n see mirrored neighbours. At ss_hot this took
-# resonator_impulse from 5.2 % to 3.9 %.
-proc channel {y0 pitch quiet shield} {
+# tracks, lowest first
+# The biases and vcm take the bottom tracks in the order given, between vssa and vdda, because
+# each fF from a clock or an output onto them moves the common mode of every cell (cold common-mode
+# note). Above them the longest nets go first, and a quiet net has only a supply or an empty track
+# beside it, so that no two signal tracks and no signal and clock track run side by side. The two
+# halves of a net that stays on one side of the centre share a track, so that p and n see mirrored
+# neighbours. At ss_hot this took resonator_impulse from 5.2 % to 3.9 %.
+proc channel {y0 pitch quiet shield block} {
     global risers
     foreach entry $risers {
         lassign $entry name x
@@ -810,9 +812,15 @@ proc channel {y0 pitch quiet shield} {
     }
 
     set slots {}
+    foreach name $block {
+        lappend slots [list $name]
+        set track($name) [expr {$y0 + ([llength $slots] - 1) * $pitch}]
+        rect m2 [expr {$from($name) + 0.7}] [expr {$track($name) - 0.2}] [expr {$to($name) - 0.7}] [expr {$track($name) + 0.2}]
+    }
     foreach group [lsort -real -decreasing -index 1 $groups] {
         set members [lindex $group 0]
-        for {set index 0} {1} {incr index} {
+        if {[lindex $members 0] in $block} continue
+        for {set index [llength $block]} {1} {incr index} {
             set clear 1
             foreach name $members {
                 foreach offset {0 -1 1} {
@@ -905,7 +913,7 @@ proc resonator1 {name plan} {
 
     # tracks
     set quiet {outp outn sump sumn *_vg? *_sum? *_c2o? *_c3i? *_c3o? *_inpl? *_ringpl? *_cmfb}
-    lassign [channel $channel_y $track_pitch $quiet {vdda vssa vddd vssd vbn vbnc vbp vbpc vcm}] tracks used
+    lassign [channel $channel_y $track_pitch $quiet {vdda vssa vddd vssd vbn vbnc vbp vbpc vcm} {vssa vbn vbnc vcm vbpc vbp vdda}] tracks used
     foreach name {vinp vinn dacp dacn outp outn vcm ph1 ph1b ph2 ph2b bph1 bph1e bph2 bph2e vbn vbnc vbp vbpc vdda vssa vddd vssd} {
         set x [tcl::mathfunc::min {*}[lmap entry $risers {expr {[lindex $entry 0] eq $name ? [lindex $entry 1] : [continue]}}]]
         label_on $name m2 $x [dict get $tracks $name]

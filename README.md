@@ -28,14 +28,14 @@ The model and logic rows are not built yet.
 | function_corners: in-band SNDR, 1024-clock record | 55 dB | 61.9 dB worst (ff_cold); 70.1 dB at tt, 71.7 dB at ss_hot, 62.9 dB at ss_cold | the same run |
 | power | 4 mW at tt | 3.86 mW (3.44, 3.38 and 4.26 mW at ss_hot, ss_cold and ff_cold) | the same run |
 | ota_dc_gain, ota_ugf, ota_phase_margin (both OTAs) | 60 dB, 80 MHz, 60 deg | 65.1 dB worst, 230 MHz and 65.2 deg at ss_hot (ota_small; ota 66.4 dB, 306 MHz and 72.6 deg); 60.96 deg worst over the corners (ota_phase_margin_all, ff_cold) | ota extracted, ota_small schematic, the same run |
-| resonator_impulse (own row) | 2 % | 1.65 % worst (resonator2 at ss_hot; resonator1 1.47 % there), 1.23, 0.98 and 1.29 % at tt, ss_cold and ff_cold; 1.78 % worst at the nine crossings run | extracted resonator1, the same run; each copy on its own clock generator, boosters, bias and vcm divider (impulse loading note); crossings from `signoff sim` in a scratch copy with the crossings added, on the cells before the input switch's M10 (crossed-corner note) |
+| resonator_impulse (own row) | 2 % | 1.65 % worst (resonator2 at ss_hot; resonator1 1.47 % there), 1.23, 0.98 and 1.29 % at tt, ss_cold and ff_cold (1.27, 1.72 and 1.39 % at tt, ss_hot and ff_cold in `signoff sim` runs with the channel's bias block); 1.78 % worst at the nine crossings run | extracted resonator1, the same run; each copy on its own clock generator, boosters, bias and vcm divider (impulse loading note); crossings from `signoff sim` in a scratch copy with the crossings added, on the cells before the input switch's M10 (crossed-corner note) |
 | dm_stability, cm_stability (drawn resonator1) | 10 % | 0.0058 % (ff_cold) and 0 % worst | extracted, resonator1 configuration's `signoff run` in the same CI run, SIGNOFF PASS |
-| dm_stability, cm_stability, cell_common_mode, vcm_accuracy (all four cells) | 10 %, 10 %, 20 mV, 10 mV | 0.06 % worst (ss_cold, where the cells with tgate read 4.83 % on resonator2's delay_sum), 0 %, vcm 6.2 mV worst (ss_hot); cell_common_mode 17.4, 12.3 and 15.1 mV at tt, ss_hot and ss_cold and 22.9 mV at ff_cold (missed on delay_unit_r1, pending) | extracted resonator1, delay_step in the same run; the figure with tgate from `signoff sim` (resonator2 transfer overshoot and cold common-mode notes) |
-| resonator1 layout | DRC clean, LVS match | 0 errors, LVS match; resonator1 165,650 um2, ota 6,690 um2 | resonator1 configuration in the same CI run |
-| device_voltage (own, ss_cold and ff_cold) | 1.98 V | 1.820 V at ss_cold; 2.052 V at ff_cold (missed: the late line ph2 dips below ground at its edge) | schematic, stress in the same run (clock generator edges note) |
+| dm_stability, cm_stability, cell_common_mode, vcm_accuracy (all four cells) | 10 %, 10 %, 20 mV, 10 mV | 0.07 % worst (ss_cold, where the cells with tgate read 4.83 % on resonator2's delay_sum), 0 %; cell_common_mode 13.9, 12.3, 14.7 and 15.3 mV at tt, ss_hot, ss_cold and ff_cold; vcm 7.7 mV worst (ss_hot) | extracted resonator1 with the biases on the channel's lowest tracks, `signoff sim` delay_step runs of this revision; the figure with tgate from an earlier `signoff sim` (resonator2 transfer overshoot and cold common-mode notes) |
+| resonator1 layout | DRC clean, LVS match | 0 errors, LVS match; resonator1 168,040 um2, ota 6,690 um2 | `signoff run signoff/resonator1.toml --only drawn` on this revision |
+| device_voltage (own, ss_cold and ff_cold) | 1.98 V | 1.980 V at ss_cold; 2.026 V at ff_cold (missed: gate-drain kicks carry nodes past the rails at 1.98 V); 1.880 and 1.900 V at tt and ss_hot | schematic, `signoff sim` stress runs of this revision with trtol=1 (clock generator edges note) |
 | bias_startup, bias_startup_crossed (own) | 5 us | 0.85 us at ss_hot, 0.92 us worst over 1.62 and 1.98 V, -40 and 85 C | the same run |
 | ota_headroom (own row, ss_cold) | 100 mV | 104.8 mV; 8.7 mV at ss_hot (missed, own row ota_headroom_hot) | extracted ota, headroom in the same run |
-| clock rows (own) | 0.5 to 1.5 ns, 0.3 ns lead, 21 ns window | non-overlap 0.67 to 1.475 ns, lead 0.60 ns worst at the switch thresholds, window 23.5 ns at ss_cold | clockgen in the same run, with resonator1 on the lines from its extraction (clock generator edges note) |
+| clock rows (own) | 0.5 to 1.5 ns, 0.3 ns lead, 21 ns window | non-overlap 0.67 to 1.475 ns, lead 0.60 ns worst at the switch thresholds, window 23.5 ns at ss_cold; 0.68 to 1.479 ns, lead 0.61 ns on this revision's resonator1 (`signoff sim` at ss_cold and ff_cold) | clockgen in the same run, with resonator1 on the lines from its extraction (clock generator edges note) |
 | input_switch_turn_on (own) | 5 ns | 1.46 ns worst (ss_cold), 0.53 ns at ff_cold; 14.8 ns at ss_cold before the input switch's M10 | the same run (input switch turn-on note) |
 | comparator_decision, kickback, moving input, crossed decision (own) | 5 ns, 2 mV | 3.28 ns worst (ss_cold), 0.23 mV; moving input 3.29 ns; 3.28 ns worst crossed | schematic, comparator in the same run (comparator note) |
 | ota_phase_margin_crossed (own) | 60 deg | 60.6 deg, ota_small on ff at -40 C and 1.62 V | the same run |
@@ -54,8 +54,9 @@ which the modulator misses since ota_small and then resonator1's ota were rework
 the chain; resonator1 settling note); the 0.3 mW target for the clock generator, boosters and input
 bootstrap, which draw 324 uW at tt with the drawn resonator1's wiring on their lines (clockgen
 bench, `signoff sim` of this revision; clock generator power note); and
-the 0.3 % settling target of each delay cell, which delay_step reads at up to 0.77 % (ph2) and
-0.79 % (ph1) at tt and 1.05 % (ph2) at ss_hot on resonator1's extracted cells (the same run), where
+the 0.3 % settling target of each delay cell, which delay_step reads at up to 0.99 % (ph2) and
+0.96 % (ph1) at tt and 1.06 % (ph2) at ss_hot on resonator1's extracted cells (`signoff sim` runs of
+this revision; 0.77, 0.79 and 1.05 % before the channel's bias block), where
 the per-cell figure also takes in the capacitor ratios that the extraction shifts. The largest
 errors fall on resonator1's delay_sum in clock 44, a step of 0.09 V, where 1 % is about 1 mV. The
 chain's truncation tolerance misses its own 0.1 % check (truncation-tolerance note).

@@ -110,12 +110,51 @@ wire removed, as in the chain, from 72 to 35 mV and from 25 to 17 mV. The late l
 `signoff sim signoff/modulator.toml stress --corner ff_cold` still misses device_voltage, with
 vmax_v at 2.059 V against 1.98 V. The boosters' first inverter on the early lines now reads 2.002 V
 from gate to source, against 2.074 V on the cells of the input-switch stress note. The largest figure moved to M2 of the
-booster on ph2, a late line. A copy of the stress deck that printed each line's extremes per run
-shows ph2 reaching 79 mV below ground with vddd at its full 1.98 V in run 2 (vddd up first, vdda
-ramping from 20 us). In runs 0 and 1 the late lines also dip by about 0.1 V, but only while vddd is
-still ramping, so their figure there stays near 1.99 V. The input switch's gate dips
-as well, which sets 2.032 V on M2 and M9. Holding ff_cold to 1.98 V therefore needs the late lines
-and their loads looked at next, along with the input switch's own dip.
+booster on ph2, a late line, where ph2 dips below ground with vddd at its full 1.98 V. The next
+section shows that most of that dip is an error of the integration.
+
+### What the stress figure at ff_cold is made of
+
+Later copies of the ff_cold stress deck, with current probes on every load of the late lines and
+each line's extremes printed per run, read vmax_v at 2.051 V on the booster's M2, from ph2 at
+-71 mV in run 2. That dip sits on one time point. ph2 falls from 0.371 to -0.071 V across a single
+71 ps step at the foot of its edge, whose own time constant is about 7 ps (about 20 ohm of driver
+into 0.35 pF), and afterwards the current into every load alternates by about 150 uA from step to
+step while the line sits at 0 V. That is the trapezoidal rule ringing, and no load draws the charge.
+The depth follows the step that lands on the edge, not the supply order. Edges whose last step was
+60 to 80 ps dip by 25 mV on average, those with 20 to 40 ps by 0.1 mV, and once the run is periodic
+the same step lands on every edge, so runs 0 and 1 also read -55 mV on ph2 with vddd at its full
+level. An earlier reading of this section, that the late lines dip only while vddd ramps, was
+wrong. The input switch's gate dip (-45 mV, 2.025 V on M2 and M9) is the same error at the foot of
+ph1's opening edge.
+
+The same deck with `.option trtol=1` added reads vmax_v at 2.026 V, and with gear integration at
+2.025 V (booster M1 drain to source and M3 gate to source). Both agree on what is left, which is
+real coupling through the gate-drain capacitance of each stage that drives a node:
+
+| Node | Past the rail | Cause | Sets |
+|---|---|---|---|
+| booster's first inverter output (inb) | +45 mV | ph2 rising through M1 and M2 | booster M1 drain to source, M3 gate to source, 2.025 V |
+| ph1, ph2 | +32 mV, -14 mV | the clock generator's 12/40 um output stage at the start of each edge | booster M1 gate to source, 2.012 V |
+| input switch ctl | +42 mV | ph1 rising through M10 | input switch M6, M7 and M10 drain to source, 2.000 V |
+| input switch gate | -13 mV | follows ph1 down through M9 | input switch M2 gate to source, 1.993 V |
+
+With vddd at 1.98 V, every one of these kicks breaks the rule. A 0.15 pF MIM capacitor from inb to
+vssd in the booster brought inb's kick down to 13 mV in a gear run of the stress deck, but the
+worst figure stayed at 2.013 V on the line's own overshoot, and in `signoff sim clockgen` it cut
+the early lead at ss_cold from 1.264 to 0.788 ns and at ff_cold from 0.597 to 0.426 ns and raised
+the vddd power at ff_cold from 388 to 430 uW, so it was dropped. Halving the late pre-drivers
+(2.5/8 to 1.2/4 um) took the line's overshoot from 32 to 28 mV only (vmax_v 2.016 V in a gear run).
+No sizing tried keeps every switching node inside the rails at ff_cold, and device_voltage stays
+pending there.
+
+The stress bench now sets trtol=1. `signoff sim signoff/modulator.toml stress --corner C` then reads
+2.026 V at ff_cold (booster M1 drain to source) and 1.980 V at ss_cold, where the default tolerance
+read 1.820 V. At ss_cold the figure is M9 of the input switch from drain to source at the opening
+edge, the peak that the input-switch stress note found at 1.952 V in a scratch transient with finer
+steps. The default steps over it, and the row holds there by 0.3 mV. tt and ss_hot read 1.880 and
+1.900 V, so the two cold corners that the row runs at still carry the largest figures. Each corner
+took about 22 minutes with other runs beside it.
 
 ## With resonator1 as drawn on the lines
 

@@ -172,6 +172,63 @@ with the clock generator, resonator2 switches and vcm decoupling of the same rev
 | tt, 85 C, 1.62 V (crossing) | -3.9, -14.0, +14.3, +13.6 mV | 14.3 mV, met |
 | ff, 85 C, 1.62 V (crossing) | -4.7, -14.8, +19.2, +18.6 mV | 19.2 mV, met |
 
-The row stays open at ff_cold. delay_unit_r1 sits 8 to 10 mV further from vcm than delay_sum_r1
-at every corner, and since both cells carry the same OTA and cmfb, the difference comes from the
-drawn row around delay_unit_r1, which is not traced yet.
+The row stayed open at ff_cold. delay_unit_r1 sat 8 to 10 mV further from vcm than delay_sum_r1
+at every corner.
+
+## Bias tracks in the channel
+
+The channel's rule let the biases and vcm shield the quiet nets, so each of them ran the length of
+the row beside a clock line or an output. On the extraction before this change that put 47 fF
+between vbn and bph1, 39 fF between vbn and outp, 28 fF from vbnc and from vbp to bph2e, and 57 and
+51 fF from vcm to bph2 and bph1e.
+
+The following runs are copies of the ff_cold delay_step deck (`signoff sim`, then rerun by hand)
+with chosen coupling capacitors of the extracted resonator1 removed. The first row is the deck as
+it is. The cells are read at 1798 ns as in the bench. In clock 28, with the rings at rest, the
+same deck reads -16.3, -22.5, -10.1 and -10.3 mV, so these are offsets that the cells hold, not a
+differential signal seen through the common mode.
+
+| Couplings removed | Cells 1 to 4 |
+|---|---|
+| none | -12.7, -22.9, -8.2, -8.5 mV |
+| every one, except to the supplies | +0.9, +0.4, -3.9, -4.3 mV |
+| biases and vcm to every net but the supplies and one another | -1.7, -10.5, -1.8, -2.0 mV |
+| biases and vcm to the eight clock lines only | +2.5, -6.8, +1.2, +0.9 mV |
+| biases, without vcm, to every net outside the OTAs | -4.5, -13.6, -5.8, -6.0 mV |
+| cmfb nodes and refresh top plates of both cells to every net but the supplies, vbn, vcm and the cell's own OTA and cmfb nodes | -10.9, -13.4, -8.6, -8.8 mV |
+| delay_unit_r1's cmfb node alone, as above | -12.8, -16.2, -8.2, -8.4 mV |
+| delay_unit_r1's refresh top plates alone, as above | -13.1, -19.8, -8.4, -8.7 mV |
+
+The bias lines carry most of what the drawing adds, and they reach resonator2's schematic cells as
+well, because the bench's bias cell and vcm divider serve both resonators. The channel now lays
+vssa, vbn, vbnc, vcm, vbpc, vbp and vdda on its seven lowest tracks, in that order, and places the
+other nets above them as before. On the new extraction the biases and vcm keep 36, 22, 17, 35 and
+93 fF to nets outside the OTAs, against 123, 75, 70, 83 and 199 fF, and the largest of these left
+are vcm's 7 to 8 fF to ph1, ph1b and bph2 in the row. resonator1 passes DRC and LVS (`signoff run
+signoff/resonator1.toml --only drawn`) at 168,040 um2, against 165,650 um2.
+
+A second variant also put the two cmfb nodes on the lowest track, below vssa. Their couplings to
+clocks and outputs fell from about 40 to 20 fF and became the same in both cells, yet delay_step
+at ff_cold read -15.9, -26.1, -5.1 and -5.4 mV, so it was dropped. Why the cmfb node moved the
+cells the other way was not traced.
+
+`signoff sim signoff/modulator.toml BENCH --corner C --samples 0` on the new drawing. The crossings
+ran in a scratch copy whose limits file had them added.
+
+| Corner | Cells 1 to 4 | cell_common_mode | Before | vcm_accuracy |
+|---|---|---|---|---|
+| tt | -3.1, -13.9, +5.3, +4.7 mV | 13.9 mV | 17.4 mV | 6.4 mV |
+| ss_hot | -4.7, -12.3, +12.2, +11.3 mV | 12.3 mV | 12.3 mV | 7.7 mV |
+| ss_cold | -9.6, -14.7, -13.4, -14.2 mV | 14.7 mV | 15.1 mV | 3.1 mV |
+| ff_cold | -1.3, -15.3, -4.0, -4.4 mV | 15.3 mV | 22.9 mV | 5.4 mV |
+| sf, -40 C, 1.62 V | +0.9, -6.7, -18.3, -18.2 mV | 18.3 mV | 21.6 mV | 2.9 mV |
+| fs, -40 C, 1.62 V | -11.7, -19.9, +1.3, +0.3 mV | 19.9 mV | 20.7 mV | 6.5 mV |
+
+The "before" column is the clean-clone CI run of eaf791f for the corners and the crossed-corner
+runs of the same revision. The row now holds at every locked corner and at both cold crossings that
+missed it, at fs by 0.1 mV only. resonator2's cells at sf_cold are set by ota_small's source
+geometry (change 1, not made). delay_unit_r1 still sits 5 to 14 mV below delay_sum_r1.
+
+The change costs some settling. resonator_impulse reads 1.27 % at tt, 1.72 % at ss_hot and 1.39 %
+at ff_cold, against 1.23, 1.65 and 1.30 % before, and the clockgen rows move by 15 ps at most
+(non-overlap at ss_cold 1.479 ns against its 1.5 ns limit).

@@ -65,3 +65,29 @@ outputs at +-0.28 V leaves too little for M7. An operating-point trial with the 
 half density and sources of 1168/1 gave M5 115 mV and M7 113 mV but needed vbpc about 120 mV higher
 at ss_hot, doubled the fold capacitance and would have doubled ota_small's sources too. It was not
 taken.
+
+A second trial gave ota its own source and cascode bias, so that ota_small keeps vbp and vbpc. The
+bias cell gained vbp_r1 (a cascoded 2 x 8/0.7 reference at 10 uA) and vbpc_r1 (a weakly inverted
+48/0.5 diode under a 20.8 um res_high_po_0p35, 10 uA), and vbnc came from a 2/2 diode over a
+26.4 um resistor instead of the 1/4 diode. ota took sources of 544/0.7, cascodes of 360/0.35 in 60
+fingers, sinks of 14/1 in 7 fingers and 11 um capacitors, and was drawn to match (DRC and LVS
+clean at 6,640 um2). On the drawing of the revision before the channel's bias block (cold
+common-mode note), `signoff sim` read the following, on the extracted ota and resonator1 except
+where the schematic is named (the headroom before is the schematic's, 104.8 mV at ss_cold on the
+extraction):
+
+| Figure | Before | Trial |
+|---|---|---|
+| ota_headroom, ss_hot, tt, ss_cold, ff_cold | 8.9, 128.1, 104.8, 121.2 mV | 103.6, 104.3, 109.1, 102.0 mV |
+| ota gain at ss_hot and phase margin at ff_cold, schematic | 66.4 dB, 67.4 deg | 64.1 dB, 64.5 deg |
+| resonator_impulse, resonator1 at ss_hot | 1.47 % | 1.76 % |
+| cell_common_mode, ss_cold and ff_cold | 15.1 and 22.9 mV | 19.0 and 14.9 mV |
+| vcm_accuracy, ss_hot | 6.2 mV | 8.3 mV |
+| bias_startup, ss_hot | 0.83 us | 1.59 us |
+
+With the channel's bias block added the trial no longer holds the cells. With seven sink fingers
+delay_step read delay_sum_r1 at +21.8 mV at ff_cold, with eight fingers delay_unit_r1 at -27.6,
+-22.0 and -22.2 mV at ss_hot, tt and ss_cold, and resonator_impulse read 1.86 and 1.87 % at ss_hot,
+with vcm_accuracy up to 9.0 mV. One sink finger moves resonator1's cells by about 20 mV, so the
+trial needs its current balance set again on the new channel, and it was not taken. At 85 C and
+1.62 V its headroom read 93.1 mV at tt and 76.5 mV at ff on the schematic.
