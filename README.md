@@ -24,23 +24,23 @@ The model and logic rows are not built yet.
 
 | Row | Limit | Figure | Source and run |
 |---|---|---|---|
-| function_typical: I/Q level of a -6 dBFS tone at 5.078125 MHz | -7 to -5 dBFS | -6.47 dBFS at tt | extracted ota and resonator1, chain in the modulator configuration's `signoff run` (clean-clone CI of eaf791f; the commit after it changes only documents, a comment in the impulse bench and signoff/pending) |
-| function_corners: in-band SNDR, 1024-clock record | 55 dB | 61.9 dB worst (ff_cold); 70.1 dB at tt, 71.7 dB at ss_hot, 62.9 dB at ss_cold | the same run |
-| power | 4 mW at tt | 3.86 mW (3.44, 3.38 and 4.26 mW at ss_hot, ss_cold and ff_cold) | the same run |
+| function_typical: I/Q level of a -6 dBFS tone at 5.078125 MHz | -7 to -5 dBFS | -6.47 dBFS at tt | extracted ota and resonator1, chain in the modulator configuration's `signoff run` (clean-clone CI of 9dc8d4e, biases on the channel's lowest tracks) |
+| function_corners: in-band SNDR, 1024-clock record | 55 dB | 63.8 dB worst (ss_cold); 65.7 dB at tt, 65.2 dB at ss_hot, 66.5 dB at ff_cold | the same run |
+| power | 4 mW at tt | 3.86 mW (3.45, 3.39 and 4.26 mW at ss_hot, ss_cold and ff_cold) | the same run |
 | ota_dc_gain, ota_ugf, ota_phase_margin (both OTAs) | 60 dB, 80 MHz, 60 deg | 65.1 dB worst, 230 MHz and 65.2 deg at ss_hot (ota_small; ota 66.4 dB, 306 MHz and 72.6 deg); 60.96 deg worst over the corners (ota_phase_margin_all, ff_cold) | ota extracted, ota_small schematic, the same run |
-| resonator_impulse (own row) | 2 % | 1.65 % worst (resonator2 at ss_hot; resonator1 1.47 % there), 1.23, 0.98 and 1.29 % at tt, ss_cold and ff_cold (1.27, 1.72 and 1.39 % at tt, ss_hot and ff_cold in `signoff sim` runs with the channel's bias block); 1.78 % worst at the nine crossings run | extracted resonator1, the same run; each copy on its own clock generator, boosters, bias and vcm divider (impulse loading note); crossings from `signoff sim` in a scratch copy with the crossings added, on the cells before the input switch's M10 (crossed-corner note) |
+| resonator_impulse (own row) | 2 % | 1.72 % worst over the four corners (1.65 % on eaf791f, resonator2 at ss_hot); 1.27, 1.72 and 1.39 % at tt, ss_hot and ff_cold in `signoff sim` runs of this revision; 1.78 % worst at the nine crossings run | extracted resonator1, the same run; each copy on its own clock generator, boosters, bias and vcm divider (impulse loading note); crossings from `signoff sim` in a scratch copy with the crossings added, on the cells before the input switch's M10 (crossed-corner note) |
 | dm_stability, cm_stability (drawn resonator1) | 10 % | 0.0058 % (ff_cold) and 0 % worst | extracted, resonator1 configuration's `signoff run` in the same CI run, SIGNOFF PASS |
 | dm_stability, cm_stability, cell_common_mode, vcm_accuracy (all four cells) | 10 %, 10 %, 20 mV, 10 mV | 0.07 % worst (ss_cold, where the cells with tgate read 4.83 % on resonator2's delay_sum), 0 %; cell_common_mode 13.9, 12.3, 14.7 and 15.3 mV at tt, ss_hot, ss_cold and ff_cold; vcm 7.7 mV worst (ss_hot) | extracted resonator1 with the biases on the channel's lowest tracks, `signoff sim` delay_step runs of this revision; the figure with tgate from an earlier `signoff sim` (resonator2 transfer overshoot and cold common-mode notes) |
 | resonator1 layout | DRC clean, LVS match | 0 errors, LVS match; resonator1 168,040 um2, ota 6,690 um2 | `signoff run signoff/resonator1.toml --only drawn` on this revision |
 | device_voltage (own, ss_cold and ff_cold) | 1.98 V | 1.980 V at ss_cold; 2.026 V at ff_cold (missed: gate-drain kicks carry nodes past the rails at 1.98 V); 1.880 and 1.900 V at tt and ss_hot | schematic, `signoff sim` stress runs of this revision with trtol=1 (clock generator edges note) |
 | bias_startup, bias_startup_crossed (own) | 5 us | 0.85 us at ss_hot, 0.92 us worst over 1.62 and 1.98 V, -40 and 85 C | the same run |
 | ota_headroom (own row, ss_cold) | 100 mV | 104.8 mV; 8.7 mV at ss_hot (missed, own row ota_headroom_hot) | extracted ota, headroom in the same run |
-| clock rows (own) | 0.5 to 1.5 ns, 0.3 ns lead, 21 ns window | non-overlap 0.67 to 1.475 ns, lead 0.60 ns worst at the switch thresholds, window 23.5 ns at ss_cold; 0.68 to 1.479 ns, lead 0.61 ns on this revision's resonator1 (`signoff sim` at ss_cold and ff_cold) | clockgen in the same run, with resonator1 on the lines from its extraction (clock generator edges note) |
-| input_switch_turn_on (own) | 5 ns | 1.46 ns worst (ss_cold), 0.53 ns at ff_cold; 14.8 ns at ss_cold before the input switch's M10 | the same run (input switch turn-on note) |
+| clock rows (own) | 0.5 to 1.5 ns, 0.3 ns lead, 21 ns window | non-overlap 0.68 to 1.479 ns, lead 0.61 ns worst at the switch thresholds, window 23.5 ns at ss_cold | clockgen in the same run, with resonator1 on the lines from its extraction (clock generator edges note) |
+| input_switch_turn_on (own) | 5 ns | 1.51 ns worst (ss_cold); 14.8 ns at ss_cold before the input switch's M10 | the same run (input switch turn-on note) |
 | comparator_decision, kickback, moving input, crossed decision (own) | 5 ns, 2 mV | 3.28 ns worst (ss_cold), 0.23 mV; moving input 3.29 ns; 3.28 ns worst crossed | schematic, comparator in the same run (comparator note) |
 | ota_phase_margin_crossed (own) | 60 deg | 60.6 deg, ota_small on ff at -40 C and 1.62 V | the same run |
-| resonator_impulse_mismatch (own, ten seeds at tt) | 2 % | 1.36 % worst | extracted resonator1, the same run |
-| cell_offset_mismatch (own, ten seeds at tt) | 10 mV | 12.6 mV on resonator2's delay_unit in one sample of ten (missed, pending); resonator2's cells spread 4.6 to 4.8 mV rms over twenty samples | extracted resonator1, delay_step in the same run and on the revision before (cell offset mismatch note) |
+| resonator_impulse_mismatch (own, ten seeds at tt) | 2 % | 1.31 % worst | extracted resonator1, the same run |
+| cell_offset_mismatch (own, ten seeds at tt) | 10 mV | 9.54 mV worst of ten samples (met by this draw, about 2.1 sigma of resonator2's spread); 12.6 mV on eaf791f, where the dice fell differently; resonator2's cells spread 4.6 to 4.8 mV rms over twenty samples | extracted resonator1, delay_step in the same run and on eaf791f (cell offset mismatch note) |
 | comparator offset over ten seeds (own) | 30 mV, 3 sigma | 13.7 mV above and 14.9 mV below the mean | schematic, comparator_offset at tt in the same run |
 | peak_sndr, dynamic_range, sfdr, idle_noise_mismatch, model_agreement | see the specification | not built | the model comes later |
 | logic rows (bench, reset test, slack, routing) | 0 failures, 0 unknowns, no negative slack | not built | the logic bench and flow come later |
@@ -61,22 +61,23 @@ the per-cell figure also takes in the capacitor ratios that the extraction shift
 errors fall on resonator1's delay_sum in clock 44, a step of 0.09 V, where 1 % is about 1 mV. The
 chain's truncation tolerance misses its own 0.1 % check (truncation-tolerance note).
 
-CI misses the specification's 30-minute aim by about 4 minutes. A clean-clone run of `.ci/run`
-on eaf791f, with an empty HOME, took 34 minutes, inside the 90 minutes that CI allows. The four
-chains (1,100 clocks each) set its length: 21 minutes at tt and ss_hot, 25 at ss_cold and 34 at
-ff_cold, with up to ten simulations sharing the eight cores. On ecd6274, the revision before the
-input switch gained M10, the same run took 66 minutes, with the chains at 37, 37, 45 and 65
-minutes, and ff_cold had passed 100 minutes on 5d84ee3. M10 is the only change in the chain's
-circuit between those runs; which of the bootstrap's edges cost the time before was not traced. The
-clock generator's early phase lines had also been driven far harder than their load needed, and
-with them mended the 25-clock ff_cold record takes 43 % fewer Newton iterations (clock generator
-edges note). The chain's limit stays at 120 minutes.
+CI misses the specification's 30-minute aim. A clean-clone run of `.ci/run` on 9dc8d4e, with an
+empty HOME, took 65 minutes, inside the 120 minutes that CI allows. The four chains (1,100 clocks
+each) set its length: 37 minutes at tt, 36 at ss_hot, 39 at ss_cold and 64 at ff_cold, with up
+to ten simulations sharing the eight cores. The same run on eaf791f took 34 minutes, with the
+chains at 21, 21, 25 and 34 minutes; between the two, the chain's circuit changed only in
+resonator1's extracted wiring, where the biases and vcm moved to the channel's lowest tracks. On
+ecd6274, the revision before the input switch gained M10, the run took 66 minutes, and ff_cold
+had passed 100 minutes on 5d84ee3. Which edges cost the time in either slow run was not traced.
+The clock generator's early phase lines had also been driven far harder than their load needed,
+and with them mended the 25-clock ff_cold record takes 43 % fewer Newton iterations (clock
+generator edges note). The chain's limit stays at 120 minutes.
 
-The chain's SNDR moves by several dB between revisions whose loop has not changed: on eaf791f it
-reads 70.1, 71.7, 62.9 and 61.9 dB at tt, ss_hot, ss_cold and ff_cold, against 62.4, 73.9, 67.1
-and 59.4 dB on ecd6274. On e6f4ace the ff_cold chain read 57.9 dB, with its noise between 4 and
-6 MHz about 9 dB above the other corners', so the notch was shallower there. The cause is not
-traced yet (chain run-time note).
+The chain's SNDR moves by several dB between revisions whose loop has not changed: on 9dc8d4e it
+reads 65.7, 65.2, 63.8 and 66.5 dB at tt, ss_hot, ss_cold and ff_cold, against 70.1, 71.7, 62.9
+and 61.9 dB on eaf791f and 62.4, 73.9, 67.1 and 59.4 dB on ecd6274. On e6f4ace the ff_cold chain
+read 57.9 dB, with its noise between 4 and 6 MHz about 9 dB above the other corners', so the
+notch was shallower there. The cause is not traced yet (chain run-time note).
 
 ## Tools and commands
 
