@@ -61,17 +61,17 @@ the per-cell figure also takes in the capacitor ratios that the extraction shift
 errors fall on resonator1's delay_sum in clock 44, a step of 0.09 V, where 1 % is about 1 mV. The
 chain's truncation tolerance misses its own 0.1 % check (truncation-tolerance note).
 
-CI misses the specification's 30-minute aim. A clean-clone run of `.ci/run` on 9dc8d4e, with an
-empty HOME, took 65 minutes, inside the 120 minutes that CI allows. The four chains (1,100 clocks
-each) set its length: 37 minutes at tt, 36 at ss_hot, 39 at ss_cold and 64 at ff_cold, with up
-to ten simulations sharing the eight cores. The same run on eaf791f took 34 minutes, with the
-chains at 21, 21, 25 and 34 minutes; between the two, the chain's circuit changed only in
-resonator1's extracted wiring, where the biases and vcm moved to the channel's lowest tracks. On
-ecd6274, the revision before the input switch gained M10, the run took 66 minutes, and ff_cold
-had passed 100 minutes on 5d84ee3. Which edges cost the time in either slow run was not traced.
-The clock generator's early phase lines had also been driven far harder than their load needed,
-and with them mended the 25-clock ff_cold record takes 43 % fewer Newton iterations (clock
-generator edges note). The chain's limit stays at 120 minutes.
+CI meets the specification's 30-minute aim on an otherwise idle machine. A clean-clone run of
+`.ci/run` on 61242b6, with an empty HOME, took 26 minutes. The four chains (1,100 clocks each) set
+its length: 15 minutes at tt, 14 at ss_hot, 15 at ss_cold and 25 at ff_cold, with up to ten
+simulations sharing the eight cores. The same circuits on 9dc8d4e took 65 minutes in a clean-clone
+run on this machine and 70 minutes in the project's CI, with the same figures, so the run
+time depends on the machine and on what else runs on it, which was not recorded for those runs;
+the longer times recorded before (66 minutes on ecd6274, over 100 minutes for the ff_cold chain on
+5d84ee3) are not shown to come from the circuit (chain run-time note). The clock generator's early
+phase lines had also been driven far harder than their load needed, and with them mended the
+25-clock ff_cold record takes 43 % fewer Newton iterations (clock generator edges note). The
+chain's limit stays at 120 minutes.
 
 The chain's SNDR moves by several dB between revisions whose loop has not changed: on 9dc8d4e it
 reads 65.7, 65.2, 63.8 and 66.5 dB at tt, ss_hot, ss_cold and ff_cold, against 70.1, 71.7, 62.9

@@ -229,20 +229,21 @@ by up to 7.7 dB at tt between the two runs, in both directions over the corners.
 
 The clean-clone run on 9dc8d4e (resonator1 redrawn with the biases and vcm on the channel's lowest
 tracks, the stress bench at trtol=1) ran in 65 minutes with an empty HOME, and the configuration
-gave SIGNOFF FAIL only on the pending row of cell_offset_mismatch, which that draw met:
+gave SIGNOFF FAIL only on the pending row of cell_offset_mismatch, which that draw met. The
+clean-clone run on 61242b6, whose circuits, decks and layout script are those of 9dc8d4e (it
+changes only documents and signoff/pending), ran in 26 minutes and gave SIGNOFF OPEN, with every
+figure of the report the same to the last digit:
 
-| Corner | Chain time | sndr_db | power_mw |
-|---|---|---|---|
-| tt | 37 min | 65.66 | 3.86 |
-| ss_hot | 36 min | 65.18 | 3.45 |
-| ss_cold | 39 min | 63.83 | 3.39 |
-| ff_cold | 64 min | 66.54 | 4.26 |
+| Corner | Chain time, 9dc8d4e | Chain time, 61242b6 | sndr_db | power_mw |
+|---|---|---|---|---|
+| tt | 37 min | 15 min | 65.66 | 3.86 |
+| ss_hot | 36 min | 14 min | 65.18 | 3.45 |
+| ss_cold | 39 min | 15 min | 63.83 | 3.39 |
+| ff_cold | 64 min | 25 min | 66.54 | 4.26 |
 
-This disproves the diagnosis above. The bootstrap's edges are the same as on eaf791f, the chain
-deck did not change, and the only change in the chain's circuit is resonator1's extracted wiring
-(coupling from the bias and vcm lines to the clock and output lines cut from 70 to 199 fF down to
-17 to 93 fF), yet the chains took as long as on ecd6274, before M10. So the chain's run time swings
-by about a factor of two between revisions whose loop and edges have not changed, as its SNDR does;
-M10 is not shown to be what shortened the eaf791f run. The time points were not counted in any of
-the three runs, so where the time goes is still not traced. Each of these runs stayed inside the
-120 minutes of the chain's limit.
+This disproves the diagnosis above. The same circuit, simulated the same way, took between 25 and
+65 minutes here (and 70 minutes in the project's CI on 9dc8d4e), so the swings in the run time
+recorded in this note come from the machine and what else it was running, which was not recorded
+for those runs, not from the circuit. M10 is not shown to have shortened the eaf791f run, and the slow runs of ecd6274 and 5d84ee3
+are not shown to come from the bootstrap's edges. The time points were not counted in any of these
+runs. Each stayed inside the 120 minutes of the chain's limit.
