@@ -243,7 +243,7 @@ reason it is still open. A row marked pending stands in signoff/pending until it
      - The power table summed to 4.09 mW, over the 4 mW row.
      - serious
      - Table rebuilt from the chain's measured split per supply: 3.4 mW at tt.
-     - power at tt (chain.power_mw): 3.85 mW in a clean-clone CI run, after ota_small and then
+     - power at tt (chain.power_mw): 3.86 mW in the clean-clone CI run of 9dc8d4e, after ota_small and then
        resonator1's ota took more current for their settling, so the 3.4 mW target is missed while
        the 4 mW row holds.
    * - D13

@@ -50,8 +50,8 @@ The chain's spectrum at tt from the first transistor loop (Hann window over the 
 ![spectrum at tt](doc/spectrum_tt.png)
 
 Design targets of the plan that are missed while their limits hold: the power target of 3.4 mW,
-which the modulator misses since ota_small and then resonator1's ota were reworked (3.85 mW at tt in
-the chain; resonator1 settling note); the 0.3 mW target for the clock generator, boosters and input
+which the modulator misses since ota_small and then resonator1's ota were reworked (3.86 mW at tt in
+the chain of the clean-clone CI run of 9dc8d4e; resonator1 settling note); the 0.3 mW target for the clock generator, boosters and input
 bootstrap, which draw 324 uW at tt with the drawn resonator1's wiring on their lines (clockgen
 bench, `signoff sim` of this revision; clock generator power note); and
 the 0.3 % settling target of each delay cell, which delay_step reads at up to 0.99 % (ph2) and

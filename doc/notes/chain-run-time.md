@@ -244,6 +244,6 @@ figure of the report the same to the last digit:
 This disproves the diagnosis above. The same circuit, simulated the same way, took between 25 and
 65 minutes here (and 70 minutes in the project's CI on 9dc8d4e), so the swings in the run time
 recorded in this note come from the machine and what else it was running, which was not recorded
-for those runs, not from the circuit. M10 is not shown to have shortened the eaf791f run, and the slow runs of ecd6274 and 5d84ee3
-are not shown to come from the bootstrap's edges. The time points were not counted in any of these
+for those runs, not from the circuit. M10 is not shown to have shortened the eaf791f run, and the
+slow runs of ecd6274 and 5d84ee3 are not shown to come from the bootstrap's edges. The time points were not counted in any of these
 runs. Each stayed inside the 120 minutes of the chain's limit.
