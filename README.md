@@ -29,7 +29,7 @@ The model and logic rows are not built yet.
 | power | 4 mW at tt | 3.86 mW (3.45, 3.39 and 4.26 mW at ss_hot, ss_cold and ff_cold) | the same run |
 | ota_dc_gain, ota_ugf, ota_phase_margin (both OTAs) | 60 dB, 80 MHz, 60 deg | 65.1 dB worst, 230 MHz and 65.2 deg at ss_hot (ota_small; ota 66.4 dB, 306 MHz and 72.6 deg); 60.96 deg worst over the corners (ota_phase_margin_all, ff_cold) | ota extracted, ota_small schematic, the same run |
 | resonator_impulse (own row) | 2 % | 1.72 % worst over the four corners (1.65 % on eaf791f, resonator2 at ss_hot); 1.27, 1.72 and 1.39 % at tt, ss_hot and ff_cold in `signoff sim` runs of this revision; 1.78 % worst at the nine crossings run | extracted resonator1, the same run; each copy on its own clock generator, boosters, bias and vcm divider (impulse loading note); crossings from `signoff sim` in a scratch copy with the crossings added, on the cells before the input switch's M10 (crossed-corner note) |
-| dm_stability, cm_stability (drawn resonator1) | 10 % | 0.0058 % (ff_cold) and 0 % worst | extracted, resonator1 configuration's `signoff run` in the same CI run, SIGNOFF PASS |
+| dm_stability, cm_stability (drawn resonator1) | 10 % | 0.0021 % (ff_cold) and 0 % worst | extracted, resonator1 configuration's `signoff run` in the clean-clone CI run of 534069e, SIGNOFF PASS |
 | dm_stability, cm_stability, cell_common_mode, vcm_accuracy (all four cells) | 10 %, 10 %, 20 mV, 10 mV | 0.07 % worst (ss_cold, where the cells with tgate read 4.83 % on resonator2's delay_sum), 0 %; cell_common_mode 13.9, 12.3, 14.7 and 15.3 mV at tt, ss_hot, ss_cold and ff_cold; vcm 7.7 mV worst (ss_hot) | extracted resonator1 with the biases on the channel's lowest tracks, `signoff sim` delay_step runs of this revision; the figure with tgate from an earlier `signoff sim` (resonator2 transfer overshoot and cold common-mode notes) |
 | resonator1 layout | DRC clean, LVS match | 0 errors, LVS match; resonator1 168,040 um2, ota 6,690 um2 | `signoff run signoff/resonator1.toml --only drawn` on this revision |
 | device_voltage (own, ss_cold and ff_cold) | 1.98 V | 1.980 V at ss_cold; 2.026 V at ff_cold (missed: gate-drain kicks carry nodes past the rails at 1.98 V); 1.880 and 1.900 V at tt and ss_hot | schematic, `signoff sim` stress runs of this revision with trtol=1 (clock generator edges note) |
@@ -45,7 +45,8 @@ The model and logic rows are not built yet.
 | peak_sndr, dynamic_range, sfdr, idle_noise_mismatch, model_agreement | see the specification | not built | the model comes later |
 | logic rows (bench, reset test, slack, routing) | 0 failures, 0 unknowns, no negative slack | not built | the logic bench and flow come later |
 
-The chain's spectrum at tt from the first transistor loop (Hann window over the 1024 clocks):
+The chain's spectrum at tt (Hann window over the 1024 clocks), from the chain of the clean-clone CI
+run of 534069e, whose figures are those of 9dc8d4e:
 
 ![spectrum at tt](doc/spectrum_tt.png)
 
@@ -89,7 +90,7 @@ matplotlib for the tests and plots).
 
 | Command | What it does |
 |---|---|
-| `make chain` | runs the whole modulator on transistors at typical (-6 dBFS at 5.078125 MHz, 1024 clocks after warm-up, about 30 to 40 minutes), prints sndr_db, iq_dbfs and power_mw, and writes doc/spectrum_tt.png |
+| `make chain` | runs the whole modulator on transistors at typical (-6 dBFS at 5.078125 MHz, 1024 clocks after warm-up; 15 minutes for the tt chain in the clean-clone CI run of 534069e), prints sndr_db, iq_dbfs and power_mw, and writes doc/spectrum_tt.png |
 | `make layout` | draws ota and resonator1 into build/gds/ and writes resonator1's netlist for LVS |
 | `make pex` | extracts ota and resonator1 (C only) into build/pex/, with each device's fingers merged into one instance, for the modulator's benches |
 | `make trtol` | compares the chain's truncation tolerance with the default at tt and ff_cold |
@@ -134,7 +135,8 @@ what the resonator output will be one clock later, which keeps the loop delay of
 | ring return in resonator2 | -1 | 12 : 12 |
 
 Resonator1 carries 0.75 of the prototype's scale, so its peak stays near +-0.28 V per side at
--4 dBFS. The ring return is crossed p to n, which gives its -1 with no inverting stage.
+-4 dBFS (the plan's figure, Architecture, section Levels and full scale). The ring return is
+crossed p to n, which gives its -1 with no inverting stage.
 
 ### Delay cell
 
@@ -157,11 +159,11 @@ At ss_cold a plain gate has almost no overdrive at 0.9 V, so the switches fall i
 The IF input switch is bootstrapped. The switches whose terminals sit at vcm or at a virtual ground
 (summing plates to vcm and to the virtual ground, c3 to the virtual ground, the c2 and c3 resets)
 are single LVT NMOS devices whose gates hang on four boosted phase lines. Each line rests at vcm and
-rises by 0.63 to 0.79 vddd with the drawn resonator1's wiring on it (2.02 to 2.06 V at ss_hot and
-2.15 to 2.21 V at ff_cold on the heavy lines, clockgen bench), so an on switch sees 1.1 to 1.5 V of
-gate drive and an off switch none. One booster a phase (ph1, ph1e, ph2, ph2e) drives its line
-through a MIM capacitor from vddd, and the partner line holds it at vcm between boosts (booster
-note). The signal-side switches keep LVT transmission gates.
+rises by 0.60 to 0.80 vddd with the drawn resonator1's wiring on it (1.97 to 2.20 V at ss_hot and
+2.08 to 2.40 V at ff_cold over the four lines, clockgen bench in the clean-clone CI run of 534069e),
+so an on switch sees 1.1 to 1.5 V of gate drive and an off switch none. One booster a phase (ph1,
+ph1e, ph2, ph2e) drives its line through a MIM capacitor from vddd, and the partner line holds it
+at vcm between boosts (booster note). The signal-side switches keep LVT transmission gates.
 
 A boosted NMOS takes its channel charge from vcm when it turns on and returns part of it to the
 other plate, so vcm is held by a divider of about 0.9 kOhm (140 uA from the references) with 10 pF of
@@ -171,13 +173,13 @@ MIM (vcm note).
 
 | Cell | Contents |
 |---|---|
-| ota | folded cascode for resonator1, LVT NMOS input pair, 300 uA tail, 165 uA output branches, 0.7 pF across the outputs, about 1.1 mW at tt |
-| ota_small | the same topology for resonator2, 80 uA tail, 50 uA branches, 0.32 mW |
+| ota | folded cascode for resonator1, LVT NMOS input pair, 300 uA tail, 165 uA output branches, 0.7 pF across the outputs, about 1.1 mW (its currents at 1.8 V) |
+| ota_small | the same topology for resonator2, 80 uA tail, 50 uA branches, 0.32 mW (its currents at 1.8 V) |
 | cmfb | switched-capacitor common-mode feedback, 53 fF sense and 27 fF refresh capacitors |
 | tgate, tgate_r1, tgate_c2 | LVT transmission gates, 2/0.15 with 10/0.35, 10/0.15 with 25/0.35, and 2/0.15 with 25/0.35 for c2 to the output in resonator2 |
 | bswitch, bswitch_r1 | LVT NMOS switches on a boosted line, both 8/0.15 |
 | booster | one boosted line, 0.9 pF MIM driven from vddd, held at vcm by the partner line |
-| input_switch | bootstrapped NMOS sampling switch for the IF; an NMOS on ph1 pulls its control node down so that it closes within 1.5 ns at ss_cold |
+| input_switch | bootstrapped NMOS sampling switch for the IF; an NMOS on ph1 pulls its control node down so that it closes in 1.51 ns at ss_cold (clockgen bench in the clean-clone CI run of 534069e) |
 | comparator | preamp, regenerative latch and an output latch that holds bit for a full period |
 | dac | reference switches: an NMOS for vrefn, a PMOS for vrefp, LVT gates for vcm |
 | bias | wide-swing cascode bias from iref with a start-up circuit |
